@@ -1,0 +1,39 @@
+CONFIG  = signoff/medlar.toml
+PYTHON ?= python3
+
+.PHONY: all rtl events test unit logic signoff count pending clean
+
+all: rtl
+
+rtl:
+	$(MAKE) -C rtl
+
+events:
+	$(PYTHON) benches/events.py
+
+# CHECKS
+test: rtl unit logic signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: rtl
+	bash tests/logic/run
+
+signoff: rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# MAIN JOB
+count: rtl
+	signoff sim $(CONFIG) count --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,22 @@
+* Bench fixture: supply, reference current and the sensor at its idle cells
+* Parameters from the deck: vdd, vdd_start, cells_idle, cpad, ramp_from and tramp (start of the
+* 2 us sensor bias ramp).
+
+* SUPPLY
+* The source ramps to vdd in 1 us and reaches the pin through the package.
+Vsupply vdd_source 0 pwl(0 {vdd_start} 1u {vdd})
+Rsupply vdd_source vdd_package 0.5
+Lsupply vdd_package vdd 1n
+Vground vss 0 0
+
+* REFERENCE CURRENT
+Iref 0 ibias 20u
+Rref ibias 0 10Meg
+Cref ibias 0 1p
+
+* SENSOR
+* Held 1 V below breakdown until tramp, then raised by 7 V in 2 us to 6 V of excess bias.
+Vramp ramp 0 pwl(0 {ramp_from} {tramp} {ramp_from} {tramp+2u} 1)
+xsupply sipm_bias ramp sipm_supply
+xbody anode cathode sipm_bias sipm_body cpad={cpad}
+xidle anode cathode sipm_idle cells={cells_idle}

@@ -1,0 +1,24 @@
+medlar-pulse power bench: idle supply power after power-up calibration
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include sipm.spice
+.include ../cells/medlar_channel.spice
+.include fixture.spice
+.include host.spice
+.param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=20u cpad=3p cells_idle=256
+
+xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
+Chit hit vss 2p
+Cdone cal_done vss 1p
+Cfault cal_fault vss 1p
+
+* The average runs over whole clock periods after cal_done, so the logic's own switching is in it.
+.tran 0.1n 9u 0 2n
+.meas tran supply_current avg i(Vsupply) from=8u to=9u
+.csparam supply={vdd} trelease={trel}
+.control
+set num_threads=1
+run
+let power_mw = -supply_current*supply*1e3
+print power_mw
+.endc
+.end

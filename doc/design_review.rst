@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+Each finding below was worked through with a concrete case, and the plan was changed before any
+block was drawn. The last column names the run or test that now covers the case. A second reading
+of the plan (cases S1 to S3) came after the first circuits existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The shaped pulse keeps the sensor's 62 ns recovery tail, so a 3-photoelectron pulse and a
+       1-photoelectron pulse 150 ns later give one comparator pulse, and at ss the 1-pe pair merges.
+     - serious
+     - Pole-zero network in the shaper (zero at 62 ns, new pole at 15 ns or less), hysteresis 0.1 to
+       0.2 A1, tau_T of 7.5 ns or less.
+     - count bench (3-pe then 1-pe at exactly 150 ns), pair bench at every corner
+   * - R2
+     - A power-good waiting for 1.62 V never fires at ss, where the pin settles at 1.6195 V behind
+       the package, so calibration never runs.
+     - serious
+     - Reset is released where the bench's source reaches the lower of vdd and 1.62 V, and cal_us
+       counts from that point.
+     - startup bench at ss_cold and ss_hot
+   * - R3
+     - A 3-cycle vote reads the synchroniser's second flop while it still holds the park response,
+       so every vote reads "not tripped" and the search runs to 63.
+     - serious
+     - A 4-cycle vote decided three edges after the trial edge, majority votes on the three low
+       bits only, 60 cycles in all.
+     - Icarus logic test with a delayed comparator model, startup bench
+   * - R4
+     - A1 of 50 to 70 mV cannot be reached, because A1 over the baseline is the cell current over
+       I_T times the shaping loss (about 3.5%). A DAC and hysteresis sized from 60 mV miss
+       cal_residual, dac_step and pair_150ns.
+     - serious
+     - Budgets restated around A1 of about 28 mV; LSB and hysteresis sized from the simulated A1.
+     - pulse bench (A1 at every corner), dac bench (step over A1)
+   * - R5
+     - The high-impedance DAC tap settles too slowly for one clock after a 32-LSB step from code 0,
+       so trip codes come out 1 to 2 codes high.
+     - major
+     - Park 8 codes below the trial, I_dac of 5 uA or more, units 1.4 um wide or more, thr at 50 fF
+       or less.
+     - dac bench settling figure (dac.settle_ns)
+   * - R6
+     - The residual-error budget did not close (about 10.3% for the worst of 16 samples).
+     - major
+     - A1 / LSB of 17 so quantisation is centred, filtered bias of the signal-path mirrors, DAC
+       current copy sized for 1% sigma.
+     - calres bench, 16 mismatch samples with seeded noise at the anode
+   * - R7
+     - The 7 V sensor bias ramp after calibration pushes about 400 pC into the anode and reads as a
+       pulse; a ramp faster than 0.9 us drives the input stage out of regulation.
+     - major
+     - hit is valid only after cal_done and once the sensor bias has settled; the benches ramp 7 V
+       in 2 us and open their count window 1 us after the ramp.
+     - count and pair benches
+   * - R8
+     - A trip code below 8 wrapped to 56 or more in six bits, and a search that never trips was
+       not flagged.
+     - minor
+     - Clamp at 0 and raise cal_fault for a clamp or a search that never trips.
+     - Icarus logic test, trip codes 0 to 8, 63 and never
+   * - R9
+     - CI time is tight against its 30-minute aim.
+     - minor
+     - Quiet spans run with a maximum step of 0.5 ns or more, and planted faults aim at short benches.
+     - CI log run time
+   * - S1
+     - With a slow supply ramp, a reset released at 1.55 V lets the whole calibration run below the
+       supply range, and cal_us comes out negative.
+     - major
+     - The port table requires rst_n to stay low until vdd is in range, and every bench releases
+       reset where cal_us starts.
+     - startup bench; the slow-ramp run is not built yet (listed in signoff/pending)
+   * - S2
+     - The loop was shown stable into the sensor, which looks like 1 kOhm above 3 MHz, but not with
+       pad, ESD and wiring capacitance at the anode or at M1's reduced current during a large event.
+     - major
+     - The loop bench takes the worst margin over a pad capacitance of 1 pF and 5 pF and over M1 at
+       its 15-photoelectron current; every bench places 3 pF at the anode.
+     - loop bench
+   * - S3
+     - Total pulse counts let a double pulse hide a missed event, and a stray pulse from the
+       switching logic replace one.
+     - major
+     - Each hit rising edge is matched to an event: an event counts only with exactly one edge in
+       the 100 ns after it, and every edge outside those spans is subtracted.
+     - pair and count benches through benches/pulses.py, with its unit tests
