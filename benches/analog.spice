@@ -14,20 +14,19 @@ xcomp vdd vss shaped thr comp_out i_comp medlar_comp
 xdac vdd vss i_dac d0 d1 d2 d3 d4 d5 thr medlar_dac
 Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
-xhit_n comp_out hit_n vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xhit_pin hit_n hit vss vss vdd vdd sky130_fd_sc_hd__inv_4
+xhit_n comp_out vss vss vdd vdd hit_n sky130_fd_sc_hd__inv_1
+xhit_pin hit_n vss vss vdd vdd hit sky130_fd_sc_hd__inv_4
 Chit hit vss 2p
 
-xcode0 c0 d0 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode1 c1 d1 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode2 c2 d2 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode3 c3 d3 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode4 c4 d4 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode5 c5 d5 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-Vcode code 0 dc {code} pwl(0 {code} {tstep} {code} {tstep+100p} {code_step})
-Bcode0 c0 0 v={vdd}*(floor(v(code)/1+0.01)-2*floor(v(code)/2+0.005))
-Bcode1 c1 0 v={vdd}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.005))
-Bcode2 c2 0 v={vdd}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.005))
-Bcode3 c3 0 v={vdd}*(floor(v(code)/8+0.01)-2*floor(v(code)/16+0.005))
-Bcode4 c4 0 v={vdd}*(floor(v(code)/16+0.01)-2*floor(v(code)/32+0.005))
-Bcode5 c5 0 v={vdd}*(floor(v(code)/32+0.01)-2*floor(v(code)/64+0.005))
+xcode0 c0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+xcode1 c1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+xcode2 c2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+xcode3 c3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+xcode4 c4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
+xcode5 c5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
+Vcode0 c0 0 pwl(0 {vdd*(floor(code/1)-2*floor(code/2))} {tstep} {vdd*(floor(code/1)-2*floor(code/2))} {tstep+100p} {vdd*(floor(code_step/1)-2*floor(code_step/2))})
+Vcode1 c1 0 pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} {tstep} {vdd*(floor(code/2)-2*floor(code/4))} {tstep+100p} {vdd*(floor(code_step/2)-2*floor(code_step/4))})
+Vcode2 c2 0 pwl(0 {vdd*(floor(code/4)-2*floor(code/8))} {tstep} {vdd*(floor(code/4)-2*floor(code/8))} {tstep+100p} {vdd*(floor(code_step/4)-2*floor(code_step/8))})
+Vcode3 c3 0 pwl(0 {vdd*(floor(code/8)-2*floor(code/16))} {tstep} {vdd*(floor(code/8)-2*floor(code/16))} {tstep+100p} {vdd*(floor(code_step/8)-2*floor(code_step/16))})
+Vcode4 c4 0 pwl(0 {vdd*(floor(code/16)-2*floor(code/32))} {tstep} {vdd*(floor(code/16)-2*floor(code/32))} {tstep+100p} {vdd*(floor(code_step/16)-2*floor(code_step/32))})
+Vcode5 c5 0 pwl(0 {vdd*(floor(code/32)-2*floor(code/64))} {tstep} {vdd*(floor(code/32)-2*floor(code/64))} {tstep+100p} {vdd*(floor(code_step/32)-2*floor(code_step/64))})

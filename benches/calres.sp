@@ -4,14 +4,19 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 .include ../cells/medlar_channel.spice
 .include fixture.spice
 .include host.spice
-.param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=8u cpad=3p cells_idle=255
+.param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle=255
 * code_typical is the code that calibration sets on the typical sample with no mismatch; the
 * uncalibrated error is taken at that code.
-.param code_typical=24
-* inoise is sized so that the shaped rms at tt equals the pulse bench's .noise estimate.
-.param inoise=0.2u
-* idc_start brings shaped about 0.3 A1 below its baseline, and the ramp then crosses the target slowly.
-.param idc_start=6u idc_stop=14u
+.param code_typical=30
+* The DAC's bottom resistor over its unit, from the dac bench at tt; the step of a sample is its
+* threshold level over (bottom_units + code), because the two are like resistors.
+.param dac_bottom_units=579
+* inoise is sized so that the shaped rms at tt is near the pulse bench's .noise estimate (0.51 mV),
+* through the shaper's transimpedance of about 4.2 kOhm and a noise bandwidth of about 15 MHz.
+.param inoise=0.5u
+* idc_start brings shaped about 0.3 A1 below its baseline through the DC transimpedance of about
+* 0.93 kOhm, and the ramp then crosses the target at about 3 mV/us.
+.param idc_start=10u idc_stop=24u
 
 xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
@@ -19,22 +24,21 @@ Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
 * SENSOR EVENT AND INPUT RAMP
-Vphoton photon 0 pwl(0 0 11.2u 0 11.20005u 1 11.2002u 1 11.20025u 0)
+Vphoton photon 0 pwl(0 0 12.7u 0 12.70005u 1 12.7002u 1 12.70025u 0)
 xcell anode cathode photon sipm_cell
-Iramp 0 anode pwl(0 0 11.6u 0 11.7u {idc_start} 15.7u {idc_stop})
+Iramp 0 anode pwl(0 0 13.1u 0 13.2u {idc_start} 17.2u {idc_stop})
 Inoise 0 anode dc 0 trrandom(2 2n 0 {inoise} 0)
 
-.tran 0.1n 15.7u 0 2n
-.meas tran t_cal_done when v(cal_done)={vdd/2} rise=1
-.meas tran thr_reset find v(xchannel.thr) at={trel+500n}
-.meas tran thr_cal avg v(xchannel.thr) from=10.8u to=11.1u
-.meas tran baseline avg v(xchannel.shaped) from=10.8u to=11.19u
-.meas tran bottom min v(xchannel.shaped) from=11.2u to=11.5u
-.meas tran t_trip when v(hit)={vdd/2} rise=1 from=11.7u
-.csparam supply={vdd} typical={code_typical}
+.csparam supply={vdd} typical={code_typical} bottom_units={dac_bottom_units}
 .control
 set num_threads=1
-run
+tran 0.1n 17.2u 0 2n
+let half = supply/2
+meas tran t_cal_done when v(cal_done)=$&half rise=1
+meas tran thr_cal avg v(xchannel.thr) from=12.3u to=12.6u
+meas tran baseline avg v(xchannel.shaped) from=12.3u to=12.69u
+meas tran bottom min v(xchannel.shaped) from=12.7u to=13.0u
+meas tran t_trip when v(hit)=$&half rise=1 from=13.2u
 let cal_done_us = t_cal_done*1e6
 let a1_mv = (baseline - bottom)*1e3
 
@@ -42,8 +46,8 @@ let a1_mv = (baseline - bottom)*1e3
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
-  meas tran level_$bit find v(xchannel.d$bit) at=11u
-  let code = code + weight*(level_$bit > supply/2)
+  meas tran level_$bit find v(xchannel.d$bit) at=12.5u
+  let code = code + weight*(level_$bit gt supply/2)
   let weight = 2*weight
 end
 
@@ -55,7 +59,7 @@ let error_mv = depth_mv - 0.5*a1_mv
 let residual_pct = 100*abs(error_mv)/a1_mv
 
 * the same threshold moved to the typical code, from the DAC's own step in this sample
-let lsb_mv = (thr_cal - thr_reset)*1e3/code
+let lsb_mv = thr_cal*1e3/(bottom_units + code)
 let uncal_error_mv = error_mv - (typical - code)*lsb_mv
 let uncal_pct = 100*abs(uncal_error_mv)/a1_mv
 print cal_done_us a1_mv code depth_mv lsb_mv residual_pct uncal_pct

@@ -5,7 +5,7 @@ medlar-pulse count bench: 16 sensor pulses after power-up calibration, beside sw
 .include fixture.spice
 .include host.spice
 .include count_events.spice
-.param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=8u cpad=3p cells_idle={256-cells_fired}
+.param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle={256-cells_fired}
 
 xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
@@ -13,46 +13,75 @@ Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
 * SWITCHING LOGIC
-* 32 kit inverters in a chain from the clock pin share the supply pin with the channel.
-xlogic0 clk logic1 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic1 logic1 logic2 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic2 logic2 logic3 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic3 logic3 logic4 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic4 logic4 logic5 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic5 logic5 logic6 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic6 logic6 logic7 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic7 logic7 logic8 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic8 logic8 logic9 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic9 logic9 logic10 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic10 logic10 logic11 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic11 logic11 logic12 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic12 logic12 logic13 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic13 logic13 logic14 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic14 logic14 logic15 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic15 logic15 logic16 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic16 logic16 logic17 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic17 logic17 logic18 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic18 logic18 logic19 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic19 logic19 logic20 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic20 logic20 logic21 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic21 logic21 logic22 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic22 logic22 logic23 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic23 logic23 logic24 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic24 logic24 logic25 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic25 logic25 logic26 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic26 logic26 logic27 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic27 logic27 logic28 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic28 logic28 logic29 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic29 logic29 logic30 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic30 logic30 logic31 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xlogic31 logic31 logic32 vss vss vdd vdd sky130_fd_sc_hd__inv_1
-Clogic logic32 vss 20f
+* 32 kit inverters on the channel's supply pin switch together on every clock edge: four from
+* the clock pin, each driving seven more.
+xlogic0 clk vss vss vdd vdd logic0 sky130_fd_sc_hd__inv_1
+xlogic1 clk vss vss vdd vdd logic1 sky130_fd_sc_hd__inv_1
+xlogic2 clk vss vss vdd vdd logic2 sky130_fd_sc_hd__inv_1
+xlogic3 clk vss vss vdd vdd logic3 sky130_fd_sc_hd__inv_1
+xlogic4 logic0 vss vss vdd vdd load4 sky130_fd_sc_hd__inv_1
+Cload4 load4 vss 5f
+xlogic5 logic0 vss vss vdd vdd load5 sky130_fd_sc_hd__inv_1
+Cload5 load5 vss 5f
+xlogic6 logic0 vss vss vdd vdd load6 sky130_fd_sc_hd__inv_1
+Cload6 load6 vss 5f
+xlogic7 logic0 vss vss vdd vdd load7 sky130_fd_sc_hd__inv_1
+Cload7 load7 vss 5f
+xlogic8 logic0 vss vss vdd vdd load8 sky130_fd_sc_hd__inv_1
+Cload8 load8 vss 5f
+xlogic9 logic0 vss vss vdd vdd load9 sky130_fd_sc_hd__inv_1
+Cload9 load9 vss 5f
+xlogic10 logic0 vss vss vdd vdd load10 sky130_fd_sc_hd__inv_1
+Cload10 load10 vss 5f
+xlogic11 logic1 vss vss vdd vdd load11 sky130_fd_sc_hd__inv_1
+Cload11 load11 vss 5f
+xlogic12 logic1 vss vss vdd vdd load12 sky130_fd_sc_hd__inv_1
+Cload12 load12 vss 5f
+xlogic13 logic1 vss vss vdd vdd load13 sky130_fd_sc_hd__inv_1
+Cload13 load13 vss 5f
+xlogic14 logic1 vss vss vdd vdd load14 sky130_fd_sc_hd__inv_1
+Cload14 load14 vss 5f
+xlogic15 logic1 vss vss vdd vdd load15 sky130_fd_sc_hd__inv_1
+Cload15 load15 vss 5f
+xlogic16 logic1 vss vss vdd vdd load16 sky130_fd_sc_hd__inv_1
+Cload16 load16 vss 5f
+xlogic17 logic1 vss vss vdd vdd load17 sky130_fd_sc_hd__inv_1
+Cload17 load17 vss 5f
+xlogic18 logic2 vss vss vdd vdd load18 sky130_fd_sc_hd__inv_1
+Cload18 load18 vss 5f
+xlogic19 logic2 vss vss vdd vdd load19 sky130_fd_sc_hd__inv_1
+Cload19 load19 vss 5f
+xlogic20 logic2 vss vss vdd vdd load20 sky130_fd_sc_hd__inv_1
+Cload20 load20 vss 5f
+xlogic21 logic2 vss vss vdd vdd load21 sky130_fd_sc_hd__inv_1
+Cload21 load21 vss 5f
+xlogic22 logic2 vss vss vdd vdd load22 sky130_fd_sc_hd__inv_1
+Cload22 load22 vss 5f
+xlogic23 logic2 vss vss vdd vdd load23 sky130_fd_sc_hd__inv_1
+Cload23 load23 vss 5f
+xlogic24 logic2 vss vss vdd vdd load24 sky130_fd_sc_hd__inv_1
+Cload24 load24 vss 5f
+xlogic25 logic3 vss vss vdd vdd load25 sky130_fd_sc_hd__inv_1
+Cload25 load25 vss 5f
+xlogic26 logic3 vss vss vdd vdd load26 sky130_fd_sc_hd__inv_1
+Cload26 load26 vss 5f
+xlogic27 logic3 vss vss vdd vdd load27 sky130_fd_sc_hd__inv_1
+Cload27 load27 vss 5f
+xlogic28 logic3 vss vss vdd vdd load28 sky130_fd_sc_hd__inv_1
+Cload28 load28 vss 5f
+xlogic29 logic3 vss vss vdd vdd load29 sky130_fd_sc_hd__inv_1
+Cload29 load29 vss 5f
+xlogic30 logic3 vss vss vdd vdd load30 sky130_fd_sc_hd__inv_1
+Cload30 load30 vss 5f
+xlogic31 logic3 vss vss vdd vdd load31 sky130_fd_sc_hd__inv_1
+Cload31 load31 vss 5f
 
-.tran 0.1n 15.6u 0 2n
-.meas tran t_cal_done when v(cal_done)={vdd/2} rise=1
+.csparam supply={vdd} trelease={trel}
 .control
 set num_threads=1
-run
+tran 0.1n 17.1u 0 2n
+let half = supply/2
+meas tran t_cal_done when v(cal_done)=$&half rise=1
 let cal_done_us = t_cal_done*1e6
 print cal_done_us
 wrdata hit.txt v(hit)

@@ -13,17 +13,37 @@ xcell anode cathode photon sipm_cell
 set num_threads=1
 
 * CODES AT DC
-dc Vcode 0 63 1
-let level = v(thr)
-let steps = level[1,63] - level[0,62]
-let step_max_mv = vecmax(steps)*1e3
-let step_min_mv = vecmin(steps)*1e3
-let window_low_v = level[0]
-let window_high_v = level[63]
-let lsb = (level[32] - level[24])/8
+set previous = 0
+set step_max = 0
+set step_min = 1
+foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alterparam code = $value
+  alterparam code_step = $value
+  reset
+  op
+  let level = v(thr)
+  if $value gt 0
+    let step = level - $previous
+    if step gt $step_max
+      set step_max = "$&step"
+    end
+    if step lt $step_min
+      set step_min = "$&step"
+    end
+  end
+  set previous = "$&level"
+  set level_$value = "$&level"
+end
+let step_max_mv = $step_max*1e3
+let step_min_mv = $step_min*1e3
+let window_low_v = $level_0
+let window_high_v = $level_63
 print step_max_mv step_min_mv window_low_v window_high_v
-set step_max = $&step_max_mv
-set lsb = $&lsb
+let lsb_v = ($level_32 - $level_24)/8
+set lsb = "$&lsb_v"
+alterparam code = 24
+alterparam code_step = 32
+reset
 
 * ONE PHOTOELECTRON AND AN 8-LSB STEP
 tran 0.05n 1000n 0 1n
@@ -31,7 +51,7 @@ meas tran baseline avg v(shaped) from=200n to=295n
 meas tran bottom min v(shaped) from=300n to=600n
 meas tran settled avg v(thr) from=980n to=1000n
 let a1_mv = (baseline - bottom)*1e3
-let step_over_a1 = $step_max/a1_mv
+let step_over_a1 = $step_max*1e3/a1_mv
 let near = settled - 0.25*$lsb
 meas tran t_settle when v(thr)=$&near cross=last
 let settle_ns = (t_settle - 800n)*1e9

@@ -8,8 +8,8 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 SEED = 7
-WINDOW_OPEN_NS = 11000.0
-FIRST_EVENT_NS = 11200.0
+WINDOW_OPEN_NS = 12500.0
+FIRST_EVENT_NS = 12700.0
 GAP_NS = (150.0, 400.0)
 FLASH_NS = 0.2
 

@@ -6,11 +6,10 @@ medlar-pulse linearity bench: output peaks for 1 to 15 simultaneous photoelectro
 .include linearity_events.spice
 .param vdd=1.8 vdd_start={vdd} ramp_from=1 tramp=1u cpad=3p cells_idle={256-cells_fired} code=24 code_step=24 tstep=1
 
-.tran 0.05n 9.3u 0 1n
-.meas tran standing avg i(Vm1) from=150n to=290n
 .control
 set num_threads=1
-run
+tran 0.05n 9.3u 0 1n
+meas tran standing avg i(Vm1) from=150n to=290n
 let standing_ua = standing*1e6
 print standing_ua
 

@@ -5,18 +5,19 @@ medlar-pulse pair bench: two 1-photoelectron events 150 ns apart after power-up 
 .include fixture.spice
 .include host.spice
 .include pair_events.spice
-.param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=8u cpad=3p cells_idle={256-cells_fired}
+.param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle={256-cells_fired}
 
 xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
-.tran 0.1n 11.6u 0 2n
-.meas tran t_cal_done when v(cal_done)={vdd/2} rise=1
+.csparam supply={vdd} trelease={trel}
 .control
 set num_threads=1
-run
+tran 0.1n 13.1u 0 2n
+let half = supply/2
+meas tran t_cal_done when v(cal_done)=$&half rise=1
 let cal_done_us = t_cal_done*1e6
 print cal_done_us
 wrdata hit.txt v(hit)

@@ -12,12 +12,11 @@ Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
 * The average runs over whole clock periods after cal_done, so the logic's own switching is in it.
-.tran 0.1n 9u 0 2n
-.meas tran supply_current avg i(Vsupply) from=8u to=9u
 .csparam supply={vdd} trelease={trel}
 .control
 set num_threads=1
-run
+tran 0.1n 10.5u 0 2n
+meas tran supply_current avg i(Vsupply) from=9.5u to=10.5u
 let power_mw = -supply_current*supply*1e3
 print power_mw
 .endc

@@ -6,6 +6,8 @@ medlar-pulse pulse bench: one-photoelectron amplitude over the .noise estimate a
 .param vdd=1.8 vdd_start={vdd} trel=0 ramp_from=1 tramp=1u cpad=3p cells_idle=255 code=24 code_step=24 tstep=1
 
 Vphoton photon 0 pwl(0 0 300n 0 300.05n 1 300.2n 1 300.25n 0)
+Vac acref 0 dc 0 ac 1
+Rac acref 0 1k
 xcell anode cathode photon sipm_cell
 
 .csparam supply={vdd}
@@ -14,7 +16,7 @@ set num_threads=1
 
 * NOISE
 * ngspice has no transient noise, so this is the .noise estimate over 10 kHz to 500 MHz.
-noise v(shaped) Iref dec 50 10k 500Meg
+noise v(shaped) Vac dec 50 10k 500Meg
 setplot noise2
 let noise_mv = onoise_total*1e3
 print noise_mv

@@ -12,13 +12,13 @@ Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
 * cal_us counts from the source reaching the lower of vdd and 1.62 V, which is where reset is released.
-.tran 0.1n 10u 0 2n
-.meas tran t_cal_done when v(cal_done)={vdd/2} rise=1
-.meas tran fault_level find v(cal_fault) at=9.9u
 .csparam supply={vdd} trelease={trel}
 .control
 set num_threads=1
-run
+tran 0.1n 10u 0 2n
+let half = supply/2
+meas tran t_cal_done when v(cal_done)=$&half rise=1
+meas tran fault_level find v(cal_fault) at=9.9u
 let cal_us = (t_cal_done - trelease)*1e6
 print cal_us
 
@@ -27,17 +27,17 @@ let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
   meas tran level_$bit find v(xchannel.d$bit) at=9.9u
-  let code = code + weight*(level_$bit > supply/2)
+  let code = code + weight*(level_$bit gt supply/2)
   let weight = 2*weight
 end
 let trip = code + 8
 let spare_low = code
 let spare_high = 63 - trip
 let spare_codes = spare_low
-if spare_high < spare_low
+if spare_high lt spare_low
   let spare_codes = spare_high
 end
-if fault_level > supply/2
+if fault_level gt supply/2
   let spare_codes = 0
 end
 print code trip spare_codes

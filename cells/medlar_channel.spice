@@ -17,29 +17,31 @@ Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
 
 * HIT OUTPUT
-xhit_n comp_out hit_n vss vss vdd vdd sky130_fd_sc_hd__inv_1
-xhit_pin hit_n hit vss vss vdd vdd sky130_fd_sc_hd__inv_4
-xhit_logic hit_n hit_sync_in vss vss vdd vdd sky130_fd_sc_hd__inv_1
+xhit_n comp_out vss vss vdd vdd hit_n sky130_fd_sc_hd__inv_1
+xhit_pin hit_n vss vss vdd vdd hit sky130_fd_sc_hd__inv_4
+xhit_logic hit_n vss vss vdd vdd hit_sync_in sky130_fd_sc_hd__inv_1
 
 * LOGIC INPUTS
-xclk_in clk clk_core vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xrst_in rst_n rst_core vss vss vdd vdd sky130_fd_sc_hd__buf_1
-.model cal_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p)
-acal_in [clk_core rst_core hit_sync_in] [clk_d rst_d hit_d] cal_adc
+* in_low equals in_high: with a gap the bridge passes x on each edge, and Icarus takes 0-x-1 as two edges.
+xclk_in clk vss vss vdd vdd clk_core sky130_fd_sc_hd__buf_2
+xrst_in rst_n vss vss vdd vdd rst_core sky130_fd_sc_hd__buf_1
+.model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+acal_in [hit_sync_in rst_core clk_core] [hit_d rst_d clk_d] cal_adc
 
 * CALIBRATION LOGIC
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/medlar_cal_cosim.vvp"]
-acal [clk_d rst_d hit_d] [code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 done_d fault_d] null cal_logic
+* d_cosim maps vector bits most significant first: din = {hit, rst_n, clk}, dout = {cal_fault, cal_done, code}.
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/medlar_cal.vvp"] delay=100p
+acal [hit_d rst_d clk_d] [fault_d done_d code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] cal_logic
 
 * LOGIC OUTPUTS
-.model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
-acal_out [code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 done_d fault_d] [code0 code1 code2 code3 code4 code5 done_raw fault_raw] cal_dac
-xcode0 code0 d0 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode1 code1 d1 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode2 code2 d2 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode3 code3 d3 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode4 code4 d4 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xcode5 code5 d5 vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xdone done_raw cal_done vss vss vdd vdd sky130_fd_sc_hd__buf_2
-xfault fault_raw cal_fault vss vss vdd vdd sky130_fd_sc_hd__buf_2
+.model cal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+acal_out [fault_d done_d code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] [fault_raw done_raw code5 code4 code3 code2 code1 code0] cal_dac
+xcode0 code0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+xcode1 code1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+xcode2 code2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+xcode3 code3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+xcode4 code4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
+xcode5 code5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
+xdone done_raw vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_2
+xfault fault_raw vss vss vdd vdd cal_fault sky130_fd_sc_hd__buf_2
 .ends medlar_channel

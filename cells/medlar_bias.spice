@@ -1,0 +1,40 @@
+.subckt medlar_bias vdd vss ibias i_tail i_amp i_comp i_sink i_dac
+
+* NFET MIRROR
+* Units of W = 16, L = 8 carry 10 uA each. The long channels hold the 1/f noise down, since
+* i_tail is multiplied by 22.5 in the input stage and reaches the shaper unfiltered below 1 MHz.
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 20 uA from the bench
+XMleg pbias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 20 uA into the pfet reference
+XMamp i_amp ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 uA sunk
+
+* PFET REFERENCE
+* The diode is taken at the cascode drain, so the reference device sits at the same low Vsd as
+* the outputs.
+XMpref pref_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; four 5 uA units of W = 20, L = 5
+XMpref_cas pbias pcas pref_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* CASCODE BIAS
+* A pfet Vtp of up to 1.2 V at ss_cold leaves no room for an nfet sink under pcas, which can sit
+* at 0.13 V. A resistor to vss sets the diode current instead, and pcas still follows vdd.
+XMcas_bias pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long and narrow, a cascode Vsg plus about 0.3 V
+XRcas pcas vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kOhm, 2 to 4 uA
+
+* PFET OUTPUTS
+XMtail tail_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 20 uA
+XMtail_cas i_tail pcas tail_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMcomp comp_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 10 uA
+XMcomp_cas i_comp pcas comp_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMsink sink_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 10 uA
+XMsink_cas i_sink pcas sink_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* DAC CURRENT
+* No cascode, because the pin rises to 1.25 V at vdd = 1.62 V. One 100 um2 unit gives a sigma
+* near 0.85% for the whole chain. Larger pfet units would slow pbias past the 1 us budget.
+XMdac i_dac pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 5 uA
+
+* WIRING
+Cwire_ibias ibias vss 10f
+Cwire_pbias pbias vss 20f
+Cwire_pcas pcas vss 10f
+
+.ends medlar_bias

@@ -1,0 +1,370 @@
+.subckt medlar_dac vdd vss i_dac d0 d1 d2 d3 d4 d5 thr
+
+* STRING SCALING
+* A w=2.85 res_high_po is 115 ohm of head plus 114 ohm per um of (l + 0.247) at tt.
+* Re-scale the step with l_unit and re-centre the window with l_bottom.
+.param l_unit = 1.96     $ 366 ohm, at 5 uA one code is 1.83 mV = A1/17 with A1 of 31 mV at tt
+.param l_bottom = 231.5  $ 8 x 26.5 kohm, tap 0 at 1.055 V so that the 1.12 V baseline trips near code 38 at tt
+
+* BOTTOM RESISTOR
+XRB0 bottom1 vss vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom} $ same type and width as the shaper R_T, so the window tracks the baseline
+XRB1 bottom2 bottom1 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
+XRB2 bottom3 bottom2 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
+XRB3 bottom4 bottom3 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
+XRB4 bottom5 bottom4 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
+XRB5 bottom6 bottom5 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
+XRB6 bottom7 bottom6 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
+XRB7 t0 bottom7 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
+
+* STRING
+* Tap 63 is the i_dac pin itself.
+XRU0 t1 t0 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit} $ one unit per code, matched to R_T
+XRU1 t2 t1 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU2 t3 t2 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU3 t4 t3 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU4 t5 t4 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU5 t6 t5 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU6 t7 t6 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU7 t8 t7 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU8 t9 t8 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU9 t10 t9 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU10 t11 t10 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU11 t12 t11 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU12 t13 t12 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU13 t14 t13 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU14 t15 t14 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU15 t16 t15 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU16 t17 t16 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU17 t18 t17 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU18 t19 t18 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU19 t20 t19 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU20 t21 t20 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU21 t22 t21 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU22 t23 t22 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU23 t24 t23 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU24 t25 t24 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU25 t26 t25 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU26 t27 t26 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU27 t28 t27 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU28 t29 t28 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU29 t30 t29 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU30 t31 t30 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU31 t32 t31 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU32 t33 t32 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU33 t34 t33 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU34 t35 t34 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU35 t36 t35 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU36 t37 t36 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU37 t38 t37 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU38 t39 t38 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU39 t40 t39 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU40 t41 t40 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU41 t42 t41 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU42 t43 t42 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU43 t44 t43 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU44 t45 t44 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU45 t46 t45 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU46 t47 t46 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU47 t48 t47 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU48 t49 t48 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU49 t50 t49 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU50 t51 t50 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU51 t52 t51 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU52 t53 t52 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU53 t54 t53 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU54 t55 t54 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU55 t56 t55 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU56 t57 t56 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU57 t58 t57 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU58 t59 t58 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU59 t60 t59 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU60 t61 t60 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU61 t62 t61 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU62 i_dac t62 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+
+* CHARGE RESERVOIR
+* The string is fed by a current, so a tap looks into about 210 kohm. The charge that thr and
+* the tree take on a code step comes from this capacitor instead, which leaves the whole window
+* about 0.02 code low per code stepped, recovering with R_bottom x C_res (0.7 us).
+XCRES t0 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF, an 8-code step settles to 0.25 code in under 30 ns
+
+* COMPLEMENTS
+XNINV0 d0_b d0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 64 switch gates in about 1 ns
+XPINV0 d0_b d0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for even edges
+XNINV1 d1_b d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPINV1 d1_b d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNINV2 d2_b d2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPINV2 d2_b d2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNINV3 d3_b d3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPINV3 d3_b d3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNINV4 d4_b d4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPINV4 d4_b d4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNINV5 d5_b d5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPINV5 d5_b d5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* TAP TREE
+* Level k is steered by d<k>. The taps sit near 1.1 V, so the pfet carries the switch at 1.62 V
+* and is made twice the nfet. Minimum length keeps the tree and thr capacitance low.
+* level 0
+XNL0_0 n1_0 d0_b t0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_0 n1_0 d0 t0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_0 n1_0 d0 t1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_0 n1_0 d0_b t1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_1 n1_1 d0_b t2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_1 n1_1 d0 t2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_1 n1_1 d0 t3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_1 n1_1 d0_b t3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_2 n1_2 d0_b t4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_2 n1_2 d0 t4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_2 n1_2 d0 t5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_2 n1_2 d0_b t5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_3 n1_3 d0_b t6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_3 n1_3 d0 t6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_3 n1_3 d0 t7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_3 n1_3 d0_b t7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_4 n1_4 d0_b t8 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_4 n1_4 d0 t8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_4 n1_4 d0 t9 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_4 n1_4 d0_b t9 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_5 n1_5 d0_b t10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_5 n1_5 d0 t10 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_5 n1_5 d0 t11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_5 n1_5 d0_b t11 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_6 n1_6 d0_b t12 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_6 n1_6 d0 t12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_6 n1_6 d0 t13 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_6 n1_6 d0_b t13 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_7 n1_7 d0_b t14 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_7 n1_7 d0 t14 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_7 n1_7 d0 t15 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_7 n1_7 d0_b t15 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_8 n1_8 d0_b t16 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_8 n1_8 d0 t16 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_8 n1_8 d0 t17 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_8 n1_8 d0_b t17 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_9 n1_9 d0_b t18 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_9 n1_9 d0 t18 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_9 n1_9 d0 t19 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_9 n1_9 d0_b t19 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_10 n1_10 d0_b t20 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_10 n1_10 d0 t20 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_10 n1_10 d0 t21 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_10 n1_10 d0_b t21 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_11 n1_11 d0_b t22 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_11 n1_11 d0 t22 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_11 n1_11 d0 t23 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_11 n1_11 d0_b t23 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_12 n1_12 d0_b t24 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_12 n1_12 d0 t24 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_12 n1_12 d0 t25 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_12 n1_12 d0_b t25 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_13 n1_13 d0_b t26 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_13 n1_13 d0 t26 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_13 n1_13 d0 t27 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_13 n1_13 d0_b t27 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_14 n1_14 d0_b t28 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_14 n1_14 d0 t28 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_14 n1_14 d0 t29 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_14 n1_14 d0_b t29 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_15 n1_15 d0_b t30 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_15 n1_15 d0 t30 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_15 n1_15 d0 t31 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_15 n1_15 d0_b t31 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_16 n1_16 d0_b t32 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_16 n1_16 d0 t32 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_16 n1_16 d0 t33 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_16 n1_16 d0_b t33 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_17 n1_17 d0_b t34 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_17 n1_17 d0 t34 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_17 n1_17 d0 t35 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_17 n1_17 d0_b t35 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_18 n1_18 d0_b t36 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_18 n1_18 d0 t36 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_18 n1_18 d0 t37 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_18 n1_18 d0_b t37 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_19 n1_19 d0_b t38 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_19 n1_19 d0 t38 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_19 n1_19 d0 t39 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_19 n1_19 d0_b t39 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_20 n1_20 d0_b t40 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_20 n1_20 d0 t40 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_20 n1_20 d0 t41 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_20 n1_20 d0_b t41 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_21 n1_21 d0_b t42 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_21 n1_21 d0 t42 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_21 n1_21 d0 t43 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_21 n1_21 d0_b t43 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_22 n1_22 d0_b t44 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_22 n1_22 d0 t44 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_22 n1_22 d0 t45 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_22 n1_22 d0_b t45 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_23 n1_23 d0_b t46 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_23 n1_23 d0 t46 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_23 n1_23 d0 t47 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_23 n1_23 d0_b t47 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_24 n1_24 d0_b t48 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_24 n1_24 d0 t48 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_24 n1_24 d0 t49 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_24 n1_24 d0_b t49 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_25 n1_25 d0_b t50 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_25 n1_25 d0 t50 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_25 n1_25 d0 t51 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_25 n1_25 d0_b t51 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_26 n1_26 d0_b t52 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_26 n1_26 d0 t52 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_26 n1_26 d0 t53 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_26 n1_26 d0_b t53 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_27 n1_27 d0_b t54 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_27 n1_27 d0 t54 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_27 n1_27 d0 t55 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_27 n1_27 d0_b t55 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_28 n1_28 d0_b t56 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_28 n1_28 d0 t56 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_28 n1_28 d0 t57 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_28 n1_28 d0_b t57 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_29 n1_29 d0_b t58 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_29 n1_29 d0 t58 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_29 n1_29 d0 t59 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_29 n1_29 d0_b t59 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_30 n1_30 d0_b t60 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_30 n1_30 d0 t60 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_30 n1_30 d0 t61 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_30 n1_30 d0_b t61 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_31 n1_31 d0_b t62 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_31 n1_31 d0 t62 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH0_31 n1_31 d0 i_dac vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH0_31 n1_31 d0_b i_dac vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* level 1
+XNL1_0 n2_0 d1_b n1_0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_0 n2_0 d1 n1_0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_0 n2_0 d1 n1_1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_0 n2_0 d1_b n1_1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_1 n2_1 d1_b n1_2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_1 n2_1 d1 n1_2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_1 n2_1 d1 n1_3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_1 n2_1 d1_b n1_3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_2 n2_2 d1_b n1_4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_2 n2_2 d1 n1_4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_2 n2_2 d1 n1_5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_2 n2_2 d1_b n1_5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_3 n2_3 d1_b n1_6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_3 n2_3 d1 n1_6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_3 n2_3 d1 n1_7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_3 n2_3 d1_b n1_7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_4 n2_4 d1_b n1_8 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_4 n2_4 d1 n1_8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_4 n2_4 d1 n1_9 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_4 n2_4 d1_b n1_9 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_5 n2_5 d1_b n1_10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_5 n2_5 d1 n1_10 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_5 n2_5 d1 n1_11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_5 n2_5 d1_b n1_11 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_6 n2_6 d1_b n1_12 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_6 n2_6 d1 n1_12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_6 n2_6 d1 n1_13 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_6 n2_6 d1_b n1_13 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_7 n2_7 d1_b n1_14 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_7 n2_7 d1 n1_14 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_7 n2_7 d1 n1_15 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_7 n2_7 d1_b n1_15 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_8 n2_8 d1_b n1_16 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_8 n2_8 d1 n1_16 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_8 n2_8 d1 n1_17 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_8 n2_8 d1_b n1_17 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_9 n2_9 d1_b n1_18 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_9 n2_9 d1 n1_18 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_9 n2_9 d1 n1_19 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_9 n2_9 d1_b n1_19 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_10 n2_10 d1_b n1_20 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_10 n2_10 d1 n1_20 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_10 n2_10 d1 n1_21 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_10 n2_10 d1_b n1_21 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_11 n2_11 d1_b n1_22 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_11 n2_11 d1 n1_22 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_11 n2_11 d1 n1_23 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_11 n2_11 d1_b n1_23 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_12 n2_12 d1_b n1_24 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_12 n2_12 d1 n1_24 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_12 n2_12 d1 n1_25 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_12 n2_12 d1_b n1_25 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_13 n2_13 d1_b n1_26 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_13 n2_13 d1 n1_26 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_13 n2_13 d1 n1_27 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_13 n2_13 d1_b n1_27 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_14 n2_14 d1_b n1_28 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_14 n2_14 d1 n1_28 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_14 n2_14 d1 n1_29 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_14 n2_14 d1_b n1_29 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL1_15 n2_15 d1_b n1_30 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL1_15 n2_15 d1 n1_30 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH1_15 n2_15 d1 n1_31 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH1_15 n2_15 d1_b n1_31 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* level 2
+XNL2_0 n3_0 d2_b n2_0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_0 n3_0 d2 n2_0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_0 n3_0 d2 n2_1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_0 n3_0 d2_b n2_1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL2_1 n3_1 d2_b n2_2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_1 n3_1 d2 n2_2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_1 n3_1 d2 n2_3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_1 n3_1 d2_b n2_3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL2_2 n3_2 d2_b n2_4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_2 n3_2 d2 n2_4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_2 n3_2 d2 n2_5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_2 n3_2 d2_b n2_5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL2_3 n3_3 d2_b n2_6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_3 n3_3 d2 n2_6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_3 n3_3 d2 n2_7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_3 n3_3 d2_b n2_7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL2_4 n3_4 d2_b n2_8 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_4 n3_4 d2 n2_8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_4 n3_4 d2 n2_9 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_4 n3_4 d2_b n2_9 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL2_5 n3_5 d2_b n2_10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_5 n3_5 d2 n2_10 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_5 n3_5 d2 n2_11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_5 n3_5 d2_b n2_11 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL2_6 n3_6 d2_b n2_12 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_6 n3_6 d2 n2_12 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_6 n3_6 d2 n2_13 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_6 n3_6 d2_b n2_13 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL2_7 n3_7 d2_b n2_14 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2_7 n3_7 d2 n2_14 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2_7 n3_7 d2 n2_15 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH2_7 n3_7 d2_b n2_15 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* level 3
+XNL3_0 n4_0 d3_b n3_0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL3_0 n4_0 d3 n3_0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH3_0 n4_0 d3 n3_1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH3_0 n4_0 d3_b n3_1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL3_1 n4_1 d3_b n3_2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL3_1 n4_1 d3 n3_2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH3_1 n4_1 d3 n3_3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH3_1 n4_1 d3_b n3_3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL3_2 n4_2 d3_b n3_4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL3_2 n4_2 d3 n3_4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH3_2 n4_2 d3 n3_5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH3_2 n4_2 d3_b n3_5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL3_3 n4_3 d3_b n3_6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL3_3 n4_3 d3 n3_6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH3_3 n4_3 d3 n3_7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH3_3 n4_3 d3_b n3_7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* level 4
+XNL4_0 n5_0 d4_b n4_0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL4_0 n5_0 d4 n4_0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH4_0 n5_0 d4 n4_1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH4_0 n5_0 d4_b n4_1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL4_1 n5_1 d4_b n4_2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL4_1 n5_1 d4 n4_2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH4_1 n5_1 d4 n4_3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH4_1 n5_1 d4_b n4_3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* level 5
+XNL5_0 thr d5_b n5_0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL5_0 thr d5 n5_0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH5_0 thr d5 n5_1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPH5_0 thr d5_b n5_1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE LOAD
+Cwire_thr thr vss 20f  $ comparator input and routing
+
+.ends medlar_dac
