@@ -1,4 +1,4 @@
-.subckt medlar_bias vdd vss ibias i_tail i_amp i_comp i_sink i_dac
+.subckt medlar_bias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink
 
 * NFET MIRROR
 * Units of W = 16, L = 8 carry 10 uA each. The long channels hold the 1/f noise down, since
@@ -6,6 +6,7 @@
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 20 uA from the bench
 XMleg pbias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 20 uA into the pfet reference
 XMamp i_amp ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 uA sunk
+XMdac_sink i_dac_sink ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA out of the bottom of the DAC string
 
 * PFET REFERENCE
 * The diode is taken at the cascode drain, so the reference device sits at the same low Vsd as
@@ -28,7 +29,7 @@ XMsink sink_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=40 nf=4 ad=5.8 as
 XMsink_cas i_sink pcas sink_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * DAC CURRENT
-* No cascode, because the pin rises to 1.25 V at vdd = 1.62 V. One 100 um2 unit gives a sigma
+* No cascode, because the pin rises to 1.32 V at vdd = 1.62 V. One 100 um2 unit gives a sigma
 * near 0.85% for the whole chain. Larger pfet units would slow pbias past the 1 us budget.
 XMdac i_dac pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 5 uA
 

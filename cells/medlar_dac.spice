@@ -1,24 +1,15 @@
-.subckt medlar_dac vdd vss i_dac d0 d1 d2 d3 d4 d5 thr
+.subckt medlar_dac vdd vss i_dac i_dac_sink ref d0 d1 d2 d3 d4 d5 thr
 
 * STRING SCALING
 * A w=2.85 res_high_po is 115 ohm of head plus 114 ohm per um of (l + 0.247) at tt.
-* Re-scale the step with l_unit and re-centre the window with l_bottom.
+* Re-scale the step with l_unit.
 .param l_unit = 1.96     $ 366 ohm, at 5 uA one code is 1.83 mV = A1/17 with A1 of 31 mV at tt
-.param l_bottom = 231.5  $ 8 x 26.5 kohm, tap 0 at 1.055 V so that the 1.12 V baseline trips near code 38 at tt
-
-* BOTTOM RESISTOR
-XRB0 bottom1 vss vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom} $ same type and width as the shaper R_T, so the window tracks the baseline
-XRB1 bottom2 bottom1 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
-XRB2 bottom3 bottom2 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
-XRB3 bottom4 bottom3 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
-XRB4 bottom5 bottom4 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
-XRB5 bottom6 bottom5 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
-XRB6 bottom7 bottom6 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
-XRB7 t0 bottom7 vss sky130_fd_pr__res_high_po w=2.85 l={l_bottom}
 
 * STRING
-* Tap 63 is the i_dac pin itself.
-XRU0 t1 t0 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit} $ one unit per code, matched to R_T
+* i_dac feeds tap 63 and i_dac_sink draws the same current from tap 0. Tap 32 is the shaper's
+* baseline replica, so the window is centred on the baseline at every corner and a tap looks
+* into 12 kOhm or less. Any difference of the two currents flows into the replica.
+XRU0 t1 i_dac_sink vss sky130_fd_pr__res_high_po w=2.85 l={l_unit} $ one unit per code, matched to R_T
 XRU1 t2 t1 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU2 t3 t2 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU3 t4 t3 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
@@ -49,8 +40,8 @@ XRU27 t28 t27 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU28 t29 t28 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU29 t30 t29 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU30 t31 t30 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
-XRU31 t32 t31 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
-XRU32 t33 t32 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU31 ref t31 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU32 t33 ref vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU33 t34 t33 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU34 t35 t34 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU35 t36 t35 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
@@ -82,12 +73,6 @@ XRU60 t61 t60 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU61 t62 t61 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU62 i_dac t62 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 
-* CHARGE RESERVOIR
-* The string is fed by a current, so a tap looks into about 210 kohm. The charge that thr and
-* the tree take on a code step comes from this capacitor instead, which leaves the whole window
-* about 0.02 code low per code stepped, recovering with R_bottom x C_res (0.7 us).
-XCRES t0 vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF, an 8-code step settles to 0.25 code in under 30 ns
-
 * COMPLEMENTS
 XNINV0 d0_b d0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives 64 switch gates in about 1 ns
 XPINV0 d0_b d0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for even edges
@@ -106,8 +91,8 @@ XPINV5 d5_b d5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0
 * Level k is steered by d<k>. The taps sit near 1.1 V, so the pfet carries the switch at 1.62 V
 * and is made twice the nfet. Minimum length keeps the tree and thr capacitance low.
 * level 0
-XNL0_0 n1_0 d0_b t0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL0_0 n1_0 d0 t0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_0 n1_0 d0_b i_dac_sink vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_0 n1_0 d0 i_dac_sink vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH0_0 n1_0 d0 t1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH0_0 n1_0 d0_b t1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNL0_1 n1_1 d0_b t2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -170,8 +155,8 @@ XNL0_15 n1_15 d0_b t30 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 
 XPL0_15 n1_15 d0 t30 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH0_15 n1_15 d0 t31 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH0_15 n1_15 d0_b t31 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNL0_16 n1_16 d0_b t32 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL0_16 n1_16 d0 t32 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_16 n1_16 d0_b ref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_16 n1_16 d0 ref vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH0_16 n1_16 d0 t33 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH0_16 n1_16 d0_b t33 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNL0_17 n1_17 d0_b t34 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,85 @@
+# medlar-pulse
+
+medlar-pulse is a SiPM readout channel in SKY130 (sky130A) for a wearable near-infrared
+tissue-oximetry chip. It turns the current pulses of a 16 x 16 analog SiPM, whose anode
+presents about 59 pF, into one CMOS pulse per detected event, and it calibrates its own
+discriminator threshold at power-up.
+
+The anode is held near 0.3 V by a regulated common gate: an lvt input device (M1) whose gate
+is driven by a pfet-pair amplifier that compares the anode with a filtered reference, so the
+sensor sees a low input impedance while M1 carries 450 uA. M1's drain current is mirrored into
+a res_high_po transimpedance, and a pole-zero network cancels the sensor's 62 ns recovery
+tail. A continuous-time comparator with hysteresis fires when the shaped pulse crosses a
+threshold set by a 6-bit resistor-string DAC. At power-up a successive-approximation search in
+SystemVerilog finds the code at which the comparator trips on the idle baseline and sets the
+threshold 8 codes (about half a photoelectron) below it.
+
+```
+             +---------------------------- medlar_channel ----------------------------+
+ anode ------| medlar_rcg --drain--> medlar_shaper --shaped--> medlar_comp --+-> kit inverters --> hit
+             |                     (mirror, R_T, pole-zero)     thr ^        |              |
+ ibias ------| medlar_bias --currents to every block--> medlar_dac -+        |              |
+ clk, rst_n -| kit buffers --> medlar_cal (SystemVerilog) <-- kit inverter --+              |
+             |        code[5:0] --> kit buffers --> medlar_dac                              |--> cal_done, cal_fault
+             +------------------------------------------------------------------------------+
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for analog and logic |
+| anode | in | about 0.3 V | SiPM anode pad; the sensor cathode is biased off chip |
+| ibias | in | 20 uA into the pin | reference current, sunk by a diode-connected nfet |
+| clk | in | CMOS, 10 MHz | calibration clock |
+| rst_n | in | CMOS | low holds the logic in reset; it must stay low until vdd is within its range |
+| hit | out | CMOS | high while a pulse is beyond the threshold, one pulse per event; valid after cal_done once the sensor bias has settled |
+| cal_done | out | CMOS | high once the threshold is set; the host raises the sensor bias after it |
+| cal_fault | out | CMOS | high with cal_done when the search never tripped or the code was clamped at 0 |
+
+Calibration takes 80 clock cycles after reset is released: a 30-cycle settle wait for the
+baseline and the DAC, three single votes and three 3-vote majorities of 4 cycles each, and 2
+cycles to finish (8 us at 10 MHz).
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the sign-off command `signoff` on the path, with ngspice 45, Icarus Verilog,
+OpenROAD-flow-scripts (`$FLOW_HOME`) and sky130A under `$PDK_ROOT`. Only a run that ends with
+SIGNOFF PASS is signed off; a run that ends SIGNOFF OPEN has every miss listed in
+`signoff/pending`.
+
+```
+make count    # the main job: the count bench at tt, 16 sensor pulses after power-up calibration
+make test     # unit tests, the Icarus logic test, signoff run on each configuration, the pending list
+```
+
+`.ci/run` installs what the tests use and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and `medlar_channel.spice`, which wires them with the kit cells and the logic |
+| rtl/ | the calibration logic `medlar_cal.sv`, its d_cosim wrapper and the Makefile that builds what ngspice loads |
+| benches/ | the ngspice decks that sign-off runs, the sensor model, the photon schedules and their generator, and the pulse matcher |
+| benches/blocks/ | block testbenches that run by hand with the kit's `.lib` line |
+| flow/ | the stock OpenROAD flow for the logic on sky130hd |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the pulse matcher, and the Icarus test of the logic |
+| doc/ | the design review table and the design notes |
+
+## Sensor model
+
+The sensor is a bench model (`benches/sipm.spice`), not part of the IP. It follows Planar CMOS
+analog SiPMs: design, modeling and characterization (sections II and III): 30 um microcells with
+a 264 kOhm quenching resistor and its 2.5 fF parallel capacitance, a junction capacitance of
+232 fF so that 6 V of excess bias gives 1.41 pC a photoelectron, cathode-substrate and
+metal-substrate capacitances, and a 100 Ohm edge-contact cathode resistance. Each fired cell is
+its own instance with the avalanche of Cova's two-switch model (a photon switch and a latch that
+holds while the avalanche current exceeds 50 uA); the idle cells are one lumped branch. Breakdown
+moves 30 mV/C and the bench's bias supply tracks it. Every bench places 3 pF of pad, ESD and
+wiring capacitance at the anode.
