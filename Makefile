@@ -18,7 +18,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 logic: rtl
-	bash tests/logic/run
+	mkdir -p build
+	bash tests/logic/run | tee build/logic.txt
+	grep -qx 'failures = 0' build/logic.txt
+	grep -qx 'unknown_outputs = 0' build/logic.txt
 
 signoff: rtl
 	@for config in signoff/*.toml; do \

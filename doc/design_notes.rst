@@ -39,3 +39,81 @@ Kit cells wired in the wrong pin order
 - Cause: the kit cells were instantiated as A Y VGND VNB VPB VPWR, but their pin order is
   A VGND VNB VPB VPWR Y (or X), so outputs were tied to the supplies.
 - Fix: every kit cell instance follows the kit netlist's order.
+
+Regulating amplifier could not hold the anode at ss_cold
+--------------------------------------------------------
+
+- Seen in ``benches/blocks/rcg_dc.sp`` at ss_cold with the planned nfet common-source amplifier:
+  M1 went into triode, the amplifier's current fell to 3.7 uA and the loop was dead.
+- Cause: the pfet |Vt| of about 1.1 V at ss_cold puts the shaper's diode, and so M1's drain, at
+  0.46 to 0.55 V, while a common-source amplifier holds the anode at its own Vgs of about 0.49 V.
+- Fix: a pfet-pair amplifier at 200 uA compares the anode with a filtered 0.3 V reference, so
+  the anode sits near 0.3 V and M1 keeps 0.16 V of Vds margin at ss_cold. It costs about
+  0.27 mW at 1.8 V.
+
+Input impedance against phase margin
+------------------------------------
+
+- Seen in ``benches/loop.sp``: a plain dominant-pole amplifier tuned for Z_in below 30 Ohm gave
+  only 37 to 42 degrees with 5 pF of pad capacitance.
+- Fix: a series 1.05 kOhm and 0.8 pF from the amplifier output to vss puts a zero near 190 MHz,
+  and the amplifier runs at 200 uA. The worst margin over 1 pF, 5 pF and M1 at its
+  15-photoelectron current is 55 degrees (ff_cold).
+
+Bias noise through the 22.5 times tail mirror
+---------------------------------------------
+
+- Seen in .noise of the input stage: the tail reference's 1/f noise and the filter resistor gave
+  about 0.39 mV at the shaper output. An RC that settles in 1 us cannot remove noise at 10 kHz,
+  where the shaper still has 2.8 kOhm of gain.
+- Fix: degeneration of about 55 mV on both sides of the tail mirror, tail L of 1.5 um, a 10 kOhm
+  gate filter and L of 8 um in the bias tree's nfet units.
+
+Baseline replica carried every pulse
+------------------------------------
+
+- Seen in the shaper bench with the count schedule: a replica mirrored from the input diode
+  carries each pulse, so filtering it either multiplied the filter resistor's noise by about 35
+  (396 uV at the output) or left a tail of 1.3 mV per photoelectron for about 3 us, which held
+  hit high after 4 or 5 events.
+- Fix: R2 returns to a reference of two R_T units fed from the filtered standing-sink bias,
+  which has no signal in it.
+
+Baseline spread wider than its window
+-------------------------------------
+
+- Seen in the shaper bench over corners: res_high_po alone moved the baseline over 0.84 to 1.17
+  times its typical value, which does not fit 0.95 to 1.3 V.
+- Fix: an L of 0.5 um on the input mirror, whose channel-length modulation compresses the slow
+  corners, and a ninth of the reference current from vdd through 134 kOhm. The coupling from vdd
+  to shaped rises from 0.10 to 0.17 V/V at low frequency, which the count bench exercises with 32
+  switching inverters on the same supply.
+
+DAC window did not follow the baseline over corners
+---------------------------------------------------
+
+- Seen in ``benches/startup.sp`` (first run at each corner): the search never tripped at ff_cold
+  and ff_hot, and stopped at trip codes 8 and 16 at ss_cold and ss_hot.
+- Cause: the string hung from vss, so its window moved with the full resistor corner, while the
+  shaper's baseline was deliberately compressed (previous note).
+- Fix: the string is fed by equal currents at both ends and its middle tap is tied to the
+  shaper's baseline replica, so code 32 sits on the baseline at every corner and a tap looks into
+  12 kOhm or less. The reservoir capacitor and the bottom resistor were removed. The trip codes
+  are now 37 to 41 at the five corners (startup bench).
+
+Baseline and DAC still settling during the first votes
+------------------------------------------------------
+
+- Seen in a waveform of the startup bench at tt: the baseline rose 12 mV and the DAC tap 9 mV
+  between 3.5 and 6 us, while the search ran from 1.9 us, so the trip code came out 5 codes low.
+- Cause: the standing-sink gate filter (50 kOhm and 10 pF) and the DAC reservoir both settled with
+  time constants near 0.7 us, and the bias tree itself takes about 1.5 us from the supply ramp.
+- Fix: the settle wait of the logic is 30 cycles instead of 10, so calibration takes 80 cycles
+  (8 us at 10 MHz, within the 10 us limit), and the sink gate filter is 4 pF.
+
+Sensor bias ramp reads as a pulse
+---------------------------------
+
+- Seen in the count bench at tt: hit is high for about 0.5 us during the 7 V sensor bias ramp.
+- This is the expected behaviour: the ramp pushes about 400 pC into the anode. hit is valid only
+  once the sensor bias has settled, and the benches open their count window 1 us after the ramp.
