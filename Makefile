@@ -1,7 +1,7 @@
 CONFIG  = signoff/medlar.toml
 PYTHON ?= python3
 
-.PHONY: all rtl events test unit logic signoff count pending clean
+.PHONY: all rtl events test unit logic signoff count plots pending clean
 
 all: rtl
 
@@ -37,6 +37,9 @@ pending:
 # MAIN JOB
 count: rtl
 	signoff sim $(CONFIG) count --corner tt
+
+plots: count
+	$(PYTHON) doc/plots.py build/signoff/medlar.sim.count/spec/count/tt
 
 clean:
 	rm -rf build

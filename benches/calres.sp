@@ -7,15 +7,13 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle=255
 * code_typical is the code that calibration sets on the typical sample with no mismatch; the
 * uncalibrated error is taken at that code.
-.param code_typical=30
-* The DAC's bottom resistor over its unit, from the dac bench at tt; the step of a sample is its
-* threshold level over (bottom_units + code), because the two are like resistors.
-.param dac_bottom_units=579
+.param code_typical=31
 * inoise is sized so that the shaped rms at tt is near the pulse bench's .noise estimate (0.51 mV),
 * through the shaper's transimpedance of about 4.2 kOhm and a noise bandwidth of about 15 MHz.
 .param inoise=0.5u
 * idc_start brings shaped about 0.3 A1 below its baseline through the DC transimpedance of about
-* 0.93 kOhm, and the ramp then crosses the target at about 3 mV/us.
+* 0.93 kOhm, slowly, because the pole-zero network passes a fast step at four times that gain.
+* The ramp then crosses the target at about 4 mV/us.
 .param idc_start=10u idc_stop=24u
 
 xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
@@ -26,19 +24,22 @@ Cfault cal_fault vss 1p
 * SENSOR EVENT AND INPUT RAMP
 Vphoton photon 0 pwl(0 0 12.7u 0 12.70005u 1 12.7002u 1 12.70025u 0)
 xcell anode cathode photon sipm_cell
-Iramp 0 anode pwl(0 0 13.1u 0 13.2u {idc_start} 17.2u {idc_stop})
+Iramp 0 anode pwl(0 0 13.0u 0 13.8u {idc_start} 16.8u {idc_stop})
 Inoise 0 anode dc 0 trrandom(2 2n 0 {inoise} 0)
 
-.csparam supply={vdd} typical={code_typical} bottom_units={dac_bottom_units}
+.csparam supply={vdd} typical={code_typical}
 .control
 set num_threads=1
-tran 0.1n 17.2u 0 2n
+tran 0.1n 16.8u 0 2n
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1
-meas tran thr_cal avg v(xchannel.thr) from=12.3u to=12.6u
+meas tran string_top avg v(xchannel.i_dac) from=12.3u to=12.6u
+meas tran string_bottom avg v(xchannel.i_dac_sink) from=12.3u to=12.6u
 meas tran baseline avg v(xchannel.shaped) from=12.3u to=12.69u
 meas tran bottom min v(xchannel.shaped) from=12.7u to=13.0u
-meas tran t_trip when v(hit)=$&half rise=1 from=13.2u
+meas tran t_trip when v(hit)=$&half rise=1 from=13.8u
+meas tran hit_before find v(hit) at=13.8u
+meas tran quiet_rms rms v(xchannel.shaped) from=12.3u to=12.69u
 let cal_done_us = t_cal_done*1e6
 let a1_mv = (baseline - bottom)*1e3
 
@@ -58,10 +59,19 @@ let depth_mv = (baseline - shaped_at_trip)*1e3
 let error_mv = depth_mv - 0.5*a1_mv
 let residual_pct = 100*abs(error_mv)/a1_mv
 
-* the same threshold moved to the typical code, from the DAC's own step in this sample
-let lsb_mv = thr_cal*1e3/(bottom_units + code)
+let noise_mv = sqrt(quiet_rms^2 - baseline^2)*1e3
+
+* the same threshold moved to the typical code, by the DAC's own step in this sample
+let lsb_mv = (string_top - string_bottom)*1e3/63
 let uncal_error_mv = error_mv - (typical - code)*lsb_mv
 let uncal_pct = 100*abs(uncal_error_mv)/a1_mv
-print cal_done_us a1_mv code depth_mv lsb_mv residual_pct uncal_pct
+print cal_done_us a1_mv noise_mv code depth_mv lsb_mv uncal_pct
+
+* a trip before the ramp reaches its slow part leaves no figure
+if hit_before gt half
+  echo "residual_pct = failed"
+else
+  print residual_pct
+end
 .endc
 .end

@@ -85,5 +85,6 @@ meas tran t_cal_done when v(cal_done)=$&half rise=1
 let cal_done_us = t_cal_done*1e6
 print cal_done_us
 wrdata hit.txt v(hit)
+wrdata levels.txt v(xchannel.shaped) v(xchannel.thr) v(anode)
 .endc
 .end

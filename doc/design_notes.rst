@@ -117,3 +117,13 @@ Sensor bias ramp reads as a pulse
 - Seen in the count bench at tt: hit is high for about 0.5 us during the 7 V sensor bias ramp.
 - This is the expected behaviour: the ramp pushes about 400 pC into the anode. hit is valid only
   once the sensor bias has settled, and the benches open their count window 1 us after the ramp.
+
+Watch items seen in the count bench
+-----------------------------------
+
+- The shaped output carries spikes of up to +30 mV at the clock edges when the 32 inverters
+  switch on the shared supply (``doc/count_tt.png``, count bench at tt). They go away from the
+  threshold, so no false hit was seen at any corner, but a spike of the other sign would be one.
+- thr dips by about a tenth of each pulse, because the pulse reaches the baseline reference
+  through R2 and the DAC's middle tap sits on that reference. This costs about 10% of the
+  overdrive at the comparator. A buffer between the reference and the string would remove it.

@@ -80,7 +80,7 @@ of the plan (cases S1 to S3) came after the first circuits existed.
      - major
      - The port table requires rst_n to stay low until vdd is in range, and every bench releases
        reset where cal_us starts.
-     - startup bench; the slow-ramp run is not built yet (listed in signoff/pending)
+     - startup bench at every corner; the slow-ramp run is not built yet (listed in signoff/pending)
    * - S2
      - The loop was shown stable into the sensor, which looks like 1 kOhm above 3 MHz, but not with
        pad, ESD and wiring capacitance at the anode or at M1's reduced current during a large event.
@@ -95,3 +95,38 @@ of the plan (cases S1 to S3) came after the first circuits existed.
      - Each hit rising edge is matched to an event: an event counts only with exactly one edge in
        the 100 ns after it, and every edge outside those spans is subtracted.
      - pair and count benches through benches/pulses.py, with its unit tests
+
+Changes since the review
+------------------------
+
+Four changes to the plan were made while the blocks were designed. Each answers a failing case
+found in simulation (see the design notes), and none has yet had a review by people outside the
+design work, so the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Failing case that led to it
+     - Covered by
+   * - The regulating amplifier is a pfet pair that holds the anode near 0.3 V against a
+       filtered reference, in place of an nfet common source.
+     - At ss_cold the common-source amplifier holds the anode at about 0.49 V while M1's drain
+       sits at 0.46 to 0.55 V, so M1 leaves saturation and the loop dies.
+     - loop bench and linearity bench at every corner
+   * - R2 of the pole-zero network returns to a baseline reference fed from the filtered
+       standing-sink bias, not to a k/4 copy of the input current.
+     - The copy carries every pulse, and its filter either adds 0.4 mV of noise or leaves a
+       microsecond tail that holds hit high at realistic count rates.
+     - count bench at every corner
+   * - The DAC string is fed by equal currents at both ends with its middle tap on the shaper's
+       baseline reference, in place of a string hung from vss.
+     - The baseline is compressed over corners and the string is not, so the search never
+       tripped at ff and stopped at codes 8 and 16 at ss.
+     - startup bench (dac_window) and dac bench at every corner
+   * - The logic waits 30 cycles before the search instead of 10, so calibration takes 80
+       cycles (8 us).
+     - The baseline and the DAC were still settling during the first votes, and the trip code
+       came out 5 codes low at tt.
+     - Icarus logic test, startup bench (cal_time) at every corner

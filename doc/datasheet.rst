@@ -1,0 +1,169 @@
+medlar-pulse datasheet
+======================
+
+medlar-pulse reads one 16 x 16 analog SiPM on SKY130. Every figure below comes from the
+schematic (no block is drawn yet) with estimated wire loads and junction areas, simulated in
+ngspice 45 by ``signoff sim signoff/medlar.toml BENCH --corner CORNER`` on 2026-12-22, one bench
+at one corner a run, at the cells of the commit that carries this page. The noise figures are
+estimates from .noise integrated over 10 kHz to 500 MHz, because ngspice has no transient noise.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 25 C
+     - typical
+   * - ss_cold, ss_hot
+     - slow
+     - 1.62 V
+     - -20 C, 85 C
+     - high
+   * - ff_cold, ff_hot
+     - fast
+     - 1.98 V
+     - -20 C, 85 C
+     - low
+
+Signal path
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Baseline at shaped, V (pulse)
+     - 1.121
+     - 1.154
+     - 1.244
+     - 0.994
+     - 1.057
+   * - A1, one photoelectron, mV (pulse)
+     - 31.1
+     - 31.5
+     - 32.3
+     - 31.7
+     - 30.1
+   * - Output noise, mV rms, .noise estimate (pulse)
+     - 0.51
+     - 0.45
+     - 0.50
+     - 0.49
+     - 0.56
+   * - A1 over noise (pulse, limit 20 or more)
+     - 61.1
+     - 70.1
+     - 64.3
+     - 64.0
+     - 53.5
+   * - Loop phase margin, worst of 1 pF and 5 pF pad and M1 at 110 uA, deg (loop, limit 45)
+     - 60.1
+     - 63.3
+     - 64.9
+     - 55.4
+     - 57.7
+   * - M1 standing current, uA (linearity, limit 340)
+     - 453
+     - 450
+     - 455
+     - 452
+     - 455
+   * - Peak deviation over 1 to 15 photoelectrons, % of full scale (linearity, limit 5)
+     - 1.25
+     - 1.59
+     - 1.75
+     - 1.53
+     - 0.94
+
+Threshold and calibration
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Largest DAC step over A1 (dac, limit 0.1)
+     - 0.059
+     - 0.065
+     - 0.066
+     - 0.049
+     - 0.054
+   * - 8-code step settled to 0.25 code, ns (dac, limit 60)
+     - 14.1
+     - 19.4
+     - 9.8
+     - 6.9
+     - 6.1
+   * - Calibration time from the supply at 1.62 V, us (startup, limit 10)
+     - 7.90
+     - 7.91
+     - 7.91
+     - 7.99
+     - 7.99
+   * - Trip code found on the baseline (startup)
+     - 39
+     - 39
+     - 41
+     - 37
+     - 40
+   * - Codes left at the nearer end of the DAC (startup, limit 4)
+     - 24
+     - 24
+     - 22
+     - 26
+     - 23
+
+Whole channel
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Events of a 150 ns 1-pe pair answered by exactly one pulse (pair, limit 2)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - Events of 16 answered by exactly one pulse, with 32 inverters switching (count, limit 16)
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - Idle supply power after calibration, mW (power, limit 4.6)
+     - 2.06
+     -
+     -
+     -
+     -
+
+The count bench's waveform at tt (``doc/count_tt.png``) shows the shaped output, the calibrated
+threshold and hit over the count window.
+
+.. image:: count_tt.png
