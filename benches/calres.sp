@@ -7,7 +7,7 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle=255
 * code_typical is the code that calibration sets on the typical sample with no mismatch; the
 * uncalibrated error is taken at that code.
-.param code_typical=31
+.param code_typical=35
 * inoise is sized so that the shaped rms at tt is near the pulse bench's .noise estimate (0.51 mV),
 * through the shaper's transimpedance of about 4.2 kOhm and a noise bandwidth of about 15 MHz.
 .param inoise=0.5u

@@ -1,4 +1,4 @@
-.subckt medlar_dac vdd vss i_dac i_dac_sink ref d0 d1 d2 d3 d4 d5 thr
+.subckt medlar_dac vdd vss i_dac i_dac_sink replica d0 d1 d2 d3 d4 d5 thr
 
 * STRING SCALING
 * A w=2.85 res_high_po is 115 ohm of head plus 114 ohm per um of (l + 0.247) at tt.
@@ -7,8 +7,8 @@
 
 * STRING
 * i_dac feeds tap 63 and i_dac_sink draws the same current from tap 0. Tap 32 is the shaper's
-* baseline replica, so the window is centred on the baseline at every corner and a tap looks
-* into 12 kOhm or less. Any difference of the two currents flows into the replica.
+* replica of the baseline, so the window is centred on the baseline at every corner and a tap
+* looks into 12 kOhm or less. Any difference of the two currents flows into the replica.
 XRU0 t1 i_dac_sink vss sky130_fd_pr__res_high_po w=2.85 l={l_unit} $ one unit per code, matched to R_T
 XRU1 t2 t1 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU2 t3 t2 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
@@ -40,8 +40,8 @@ XRU27 t28 t27 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU28 t29 t28 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU29 t30 t29 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU30 t31 t30 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
-XRU31 ref t31 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
-XRU32 t33 ref vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU31 replica t31 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
+XRU32 t33 replica vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU33 t34 t33 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU34 t35 t34 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
 XRU35 t36 t35 vss sky130_fd_pr__res_high_po w=2.85 l={l_unit}
@@ -155,8 +155,8 @@ XNL0_15 n1_15 d0_b t30 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 
 XPL0_15 n1_15 d0 t30 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH0_15 n1_15 d0 t31 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH0_15 n1_15 d0_b t31 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNL0_16 n1_16 d0_b ref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL0_16 n1_16 d0 ref vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL0_16 n1_16 d0_b replica vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL0_16 n1_16 d0 replica vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH0_16 n1_16 d0 t33 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH0_16 n1_16 d0_b t33 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNL0_17 n1_17 d0_b t34 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

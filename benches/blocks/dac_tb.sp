@@ -12,9 +12,9 @@ Vss vss 0 0
 Idac 0 i_dac 5u
 Idac_sink i_dac_sink 0 5u
 * The shaper's baseline replica, about 15 kOhm behind its 4 pF filter
-Vref ref_source 0 1.12
-Rref ref_source ref 15k
-Cref ref 0 4p
+Vref replica_source 0 1.12
+Rref replica_source replica 15k
+Cref replica 0 4p
 
 * CODE DRIVERS
 * The transient steps from code 24 to 32 at 20 ns, all six bits move. The DC loop overrides the dc values.
@@ -32,7 +32,7 @@ Xb4 c4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
 Xb5 c5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-XDAC vdd vss i_dac i_dac_sink ref d0 d1 d2 d3 d4 d5 thr medlar_dac
+XDAC vdd vss i_dac i_dac_sink replica d0 d1 d2 d3 d4 d5 thr medlar_dac
 * Fills thr up to its 50 fF budget on top of the cell's own wire load and switches.
 Cload_thr thr vss 25f
 
