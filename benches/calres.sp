@@ -25,7 +25,11 @@ Cfault cal_fault vss 1p
 Vphoton photon 0 pwl(0 0 12.7u 0 12.70005u 1 12.7002u 1 12.70025u 0)
 xcell anode cathode photon sipm_cell
 Iramp 0 anode pwl(0 0 13.0u 0 13.8u {idc_start} 16.8u {idc_stop})
-Inoise 0 anode dc 0 trrandom(2 2n 0 {inoise} 0)
+* The noise is gated off around the photoelectron event, whose peak would otherwise take the
+* noise's own extremes into A1.
+Vnoise noise_level 0 dc 0 trrandom(2 2n 0 {inoise} 0)
+Vnoise_gate noise_gate 0 pwl(0 1 12.5u 1 12.51u 0 13.0u 0 13.01u 1)
+Bnoise 0 anode i=v(noise_level)*v(noise_gate)
 
 .csparam supply={vdd} typical={code_typical}
 .control
@@ -35,11 +39,10 @@ let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1
 meas tran string_top avg v(xchannel.i_dac) from=12.3u to=12.6u
 meas tran string_bottom avg v(xchannel.i_dac_sink) from=12.3u to=12.6u
-meas tran baseline avg v(xchannel.shaped) from=12.3u to=12.69u
+meas tran baseline avg v(xchannel.shaped) from=12.55u to=12.69u
 meas tran bottom min v(xchannel.shaped) from=12.7u to=13.0u
 meas tran t_trip when v(hit)=$&half rise=1 from=13.8u
 meas tran hit_before find v(hit) at=13.8u
-meas tran quiet_rms rms v(xchannel.shaped) from=12.3u to=12.69u
 let cal_done_us = t_cal_done*1e6
 let a1_mv = (baseline - bottom)*1e3
 
@@ -59,7 +62,9 @@ let depth_mv = (baseline - shaped_at_trip)*1e3
 let error_mv = depth_mv - 0.5*a1_mv
 let residual_pct = 100*abs(error_mv)/a1_mv
 
-let noise_mv = sqrt(quiet_rms^2 - baseline^2)*1e3
+let deviation = v(xchannel.shaped) - baseline
+meas tran quiet_rms rms deviation from=12.1u to=12.49u
+let noise_mv = quiet_rms*1e3
 
 * the same threshold moved to the typical code, by the DAC's own step in this sample
 let lsb_mv = (string_top - string_bottom)*1e3/63

@@ -98,8 +98,9 @@ DAC window did not follow the baseline over corners
   shaper's baseline was deliberately compressed (previous note).
 - Fix: the string is fed by equal currents at both ends and its middle tap is tied to the
   shaper's baseline replica, so code 32 sits on the baseline at every corner and a tap looks into
-  12 kOhm or less. The reservoir capacitor and the bottom resistor were removed. The trip codes
-  are now 37 to 41 at the five corners (startup bench).
+  12 kOhm or less. The reservoir capacitor and the bottom resistor were removed. With the
+  unloaded copy of the reference (below) the trip codes are 39 to 46 at the five corners
+  (startup bench).
 
 Baseline and DAC still settling during the first votes
 ------------------------------------------------------
@@ -124,6 +125,26 @@ Watch items seen in the count bench
 - The shaped output carries spikes of up to +30 mV at the clock edges when the 32 inverters
   switch on the shared supply (``doc/count_tt.png``, count bench at tt). They go away from the
   threshold, so no false hit was seen at any corner, but a spike of the other sign would be one.
-- thr dips by about a tenth of each pulse, because the pulse reaches the baseline reference
-  through R2 and the DAC's middle tap sits on that reference. This costs about 10% of the
-  overdrive at the comparator. A buffer between the reference and the string would remove it.
+- thr dipped by about a tenth of each pulse while the DAC's middle tap sat on the shaper's
+  baseline reference (see the next note, which removed it).
+
+Threshold moved with the signal
+-------------------------------
+
+- Seen in the first calres runs (16 samples at tt): every sample tripped 22 to 24 mV below the
+  baseline on the slow input ramp, against a target of half A1 (about 16 mV), so the residual
+  read 15 to 20%.
+- Cause: R2 returns shaped to the baseline reference, so a slow input moves that reference by
+  about 0.42 times its own swing, and the DAC's middle tap on the reference carried the
+  threshold along. Fast pulses moved it by about a tenth.
+- Fix: the shaper builds a second copy of the reference (same pfet, two R_T units, 4 pF and the
+  134 kOhm pull-up) that nothing of the signal reaches, and the DAC is centred on that copy. It
+  costs 62 uA.
+
+Step of the input ramp in calres tripped the comparator
+-------------------------------------------------------
+
+- Seen in the same runs: a 10 uA input step in 100 ns reaches shaped through the pole-zero
+  network at about four times the DC gain.
+- Fix: the bench brings the input to 0.3 A1 over 0.8 us before the slow ramp, and a trip before
+  the slow ramp voids the figure.

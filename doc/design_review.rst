@@ -120,11 +120,12 @@ design work, so the item stands in ``signoff/pending``.
      - The copy carries every pulse, and its filter either adds 0.4 mV of noise or leaves a
        microsecond tail that holds hit high at realistic count rates.
      - count bench at every corner
-   * - The DAC string is fed by equal currents at both ends with its middle tap on the shaper's
-       baseline reference, in place of a string hung from vss.
+   * - The DAC string is fed by equal currents at both ends with its middle tap on an unloaded
+       copy of the shaper's baseline reference, in place of a string hung from vss.
      - The baseline is compressed over corners and the string is not, so the search never
-       tripped at ff and stopped at codes 8 and 16 at ss.
-     - startup bench (dac_window) and dac bench at every corner
+       tripped at ff and stopped at codes 8 and 16 at ss. A tap on the reference itself moved
+       the threshold with the signal.
+     - startup bench (dac_window) and dac bench at every corner, calres bench
    * - The logic waits 30 cycles before the search instead of 10, so calibration takes 80
        cycles (8 us).
      - The baseline and the DAC were still settling during the first votes, and the trip code
