@@ -8,9 +8,9 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 * code_typical is the code that calibration sets on the typical sample with no mismatch; the
 * uncalibrated error is taken at that code.
 .param code_typical=35
-* inoise is sized so that the shaped rms at tt is near the pulse bench's .noise estimate (0.51 mV),
-* through the shaper's transimpedance of about 4.2 kOhm and a noise bandwidth of about 15 MHz.
-.param inoise=0.5u
+* inoise is sized so that the shaped rms at tt matches the pulse bench's .noise estimate
+* (0.51 mV): 0.5 uA gave 3.66 to 3.99 mV rms in eight samples, so it is scaled by 0.132.
+.param inoise=0.066u
 * idc_start brings shaped about 0.3 A1 below its baseline through the DC transimpedance of about
 * 0.93 kOhm, slowly, because the pole-zero network passes a fast step at four times that gain.
 * The ramp then crosses the target at about 4 mV/us.
@@ -27,9 +27,11 @@ xcell anode cathode photon sipm_cell
 Iramp 0 anode pwl(0 0 13.0u 0 13.8u {idc_start} 16.8u {idc_stop})
 * The noise is gated off around the photoelectron event, whose peak would otherwise take the
 * noise's own extremes into A1.
-Vnoise noise_level 0 dc 0 trrandom(2 2n 0 {inoise} 0)
+Inoise 0 noise_node dc 0 trrandom(2 2n 0 {inoise} 0)
+Rnoise noise_node 0 100k
 Vnoise_gate noise_gate 0 pwl(0 1 12.5u 1 12.51u 0 13.0u 0 13.01u 1)
-Bnoise 0 anode i=v(noise_level)*v(noise_gate)
+Snoise noise_node anode noise_gate 0 noise_switch
+.model noise_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .csparam supply={vdd} typical={code_typical}
 .control

@@ -120,17 +120,17 @@ Threshold and calibration
      - 7.99
      - 7.99
    * - Trip code found on the baseline (startup)
+     - 43
+     - 43
+     - 46
      - 39
-     - 39
-     - 41
-     - 37
-     - 40
+     - 45
    * - Codes left at the nearer end of the DAC (startup, limit 4)
+     - 20
+     - 20
+     - 17
      - 24
-     - 24
-     - 22
-     - 26
-     - 23
+     - 18
 
 Whole channel
 -------------

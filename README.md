@@ -12,7 +12,9 @@ a res_high_po transimpedance, and a pole-zero network cancels the sensor's 62 ns
 tail. A continuous-time comparator with hysteresis fires when the shaped pulse crosses a
 threshold set by a 6-bit resistor-string DAC. At power-up a successive-approximation search in
 SystemVerilog finds the code at which the comparator trips on the idle baseline and sets the
-threshold 8 codes (about half a photoelectron) below it.
+threshold 8 codes (about half a photoelectron) below it. The DAC string is centred on a replica of
+the baseline that the shaper builds from the same reference current and resistor type, so the
+window follows the baseline over corners and each code is a fixed fraction of A1 (about 1/17).
 
 ```
              +---------------------------- medlar_channel ----------------------------+
@@ -62,7 +64,7 @@ one_pe_snr is an estimate from .noise integrated over 10 kHz to 500 MHz. The dat
 | input_standing | 340 uA or more | 453 uA | 450 uA at ss_cold | linearity |
 | input_loop_pm (worst of 1 pF, 5 pF pad and M1 at 110 uA) | 45 deg or more | 60.1 deg | 55.4 deg at ff_cold | loop |
 | dac_step (largest step over A1) | 0.1 or less | 0.059 (A1 = 31.1 mV) | 0.066 at ss_hot | dac |
-| dac_window (spare codes) | 4 or more | 24 | 22 at ss_hot | startup |
+| dac_window (spare codes) | 4 or more | 20 | 17 at ss_hot | startup |
 | count_tt, count_corners (events answered by exactly one pulse) | 16 | 16 | 16 at every corner | count |
 | logic_bench, logic_cases, logic_reset | 0, 64 or more, 0 | 0, 233, 0 | no corners | logic (Icarus) |
 | flow_setup, flow_hold, flow_route | 0 or more, 0 or more, 0 | 6.22 ns, 0.156 ns, 0 | slow and fast | flow (OpenROAD, sky130hd) |
