@@ -148,3 +148,15 @@ Step of the input ramp in calres tripped the comparator
   network at about four times the DC gain.
 - Fix: the bench brings the input to 0.3 A1 over 0.8 us before the slow ramp, and a trip before
   the slow ramp voids the figure.
+
+Injected noise of calres eight times too large
+----------------------------------------------
+
+- Seen in the calres runs with the noise switched off around the A1 event: the shaped rms in a
+  quiet span read 3.66 to 3.99 mV, against the pulse bench's .noise estimate of 0.51 mV, and
+  the slow ramp tripped early (residual 13.7 to 17.1%).
+- Cause: the first sizing of the seeded anode noise (0.5 uA at 2 ns steps) took the shaper's
+  noise bandwidth as about 15 MHz, which is well short of what the input stage passes.
+- Fix: the current is scaled by 0.132 to 0.066 uA, from the measured rms.
+- A trrandom voltage multiplied by a gate in a behavioural source stopped every run at 150 ns
+  with a time step too small; the noise is now switched by a bench switch with a 100 kOhm shunt.
