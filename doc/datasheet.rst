@@ -47,16 +47,16 @@ Signal path
      - ff_cold
      - ff_hot
    * - Baseline at shaped, V (pulse)
-     - 1.121
-     - 1.154
-     - 1.244
-     - 0.994
+     - 1.122
+     - 1.155
+     - 1.245
+     - 0.995
      - 1.057
    * - A1, one photoelectron, mV (pulse)
-     - 31.1
-     - 31.5
+     - 31.2
+     - 31.6
      - 32.3
-     - 31.7
+     - 29.1
      - 30.1
    * - Output noise, mV rms, .noise estimate (pulse)
      - 0.51
@@ -65,11 +65,11 @@ Signal path
      - 0.49
      - 0.56
    * - A1 over noise (pulse, limit 20 or more)
-     - 61.1
-     - 70.1
-     - 64.3
-     - 64.0
-     - 53.5
+     - 61.4
+     - 70.5
+     - 64.7
+     - 59.2
+     - 53.7
    * - Loop phase margin, worst of 1 pF and 5 pF pad and M1 at 110 uA, deg (loop, limit 45)
      - 60.1
      - 63.3
@@ -83,11 +83,11 @@ Signal path
      - 452
      - 455
    * - Peak deviation over 1 to 15 photoelectrons, % of full scale (linearity, limit 5)
-     - 1.25
-     - 1.59
-     - 1.75
-     - 1.53
-     - 0.94
+     - 1.18
+     - 1.61
+     - 1.71
+     - 1.05
+     - 1.11
 
 Threshold and calibration
 -------------------------
@@ -105,14 +105,14 @@ Threshold and calibration
      - 0.059
      - 0.065
      - 0.066
-     - 0.049
+     - 0.054
      - 0.054
    * - 8-code step settled to 0.25 code, ns (dac, limit 60)
-     - 14.1
-     - 19.4
-     - 9.8
-     - 6.9
-     - 6.1
+     - 13.9
+     - 20.0
+     - 9.9
+     - 6.3
+     - 5.7
    * - Calibration time from the supply at 1.62 V, us (startup, limit 10)
      - 7.90
      - 7.91
@@ -157,11 +157,21 @@ Whole channel
      - 16
      - 16
    * - Idle supply power after calibration, mW (power, limit 4.6)
-     - 2.06
+     - 2.18
      -
      -
      -
      -
+
+Calibration residual
+--------------------
+
+The calres bench (16 fixed-seed mismatch samples of the whole channel at tt, seeded noise at the
+anode, schematic) gives a residual threshold error of 15.6 to 19.6% of A1, against the limit of
+10%; before calibration the same thresholds would have been 2.2 to 49.1% off. The row is open
+(see ``signoff/pending`` and the design notes): the slow input ramp trips 4 to 5 mV early, and
+the shaped output carries 3.6 to 4.0 mV rms of disturbance in a quiet span, far above the 0.51 mV
+.noise estimate.
 
 The count bench's waveform at tt (``doc/count_tt.png``) shows the shaped output, the calibrated
 threshold and hit over the count window.

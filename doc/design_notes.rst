@@ -160,3 +160,22 @@ Injected noise of calres eight times too large
 - Fix: the current is scaled by 0.132 to 0.066 uA, from the measured rms.
 - A trrandom voltage multiplied by a gate in a behavioural source stopped every run at 150 ns
   with a time step too small; the noise is now switched by a bench switch with a 100 kOhm shunt.
+
+Attempts on the calibration residual
+------------------------------------
+
+The residual row is open. Each attempt below ran the calres bench with 16 fixed-seed samples at
+tt on the schematic.
+
+1. Slow pre-ramp of the input before the measuring ramp, so the ramp's own step does not trip
+   the comparator: every sample still read 22 to 24 mV of trip depth, 15 to 20% (the threshold
+   followed the input through the DAC's tap on the loaded reference).
+2. DAC centred on an unloaded copy of the reference: the depth fell to 14.1 to 15.3 mV in the
+   six samples that finished before the next change, 5.9 to 9.5%, with the injected noise still
+   on during the A1 event, which inflated A1.
+3. Noise switched off around the A1 event and rescaled to the .noise estimate: 15.6 to 19.6%.
+   The slow ramp trips at 10 to 11.4 mV, 4 to 5 mV early, and the quiet span before the event
+   shows 3.6 to 4.0 mV rms at shaped whatever the injected noise (0.5 uA and 0.066 uA gave the
+   same), so the disturbance comes from the circuit, most likely the clock-edge coupling seen
+   in the count bench. The next step is to find that coupling path and to measure the trip
+   level with the clock stopped after cal_done, as a host may do.

@@ -53,22 +53,22 @@ one_pe_snr is an estimate from .noise integrated over 10 kHz to 500 MHz. The dat
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| one_pe_snr (A1 over rms noise) | 20 or more | 61.1 (A1 = 31.1 mV, 0.51 mV) | 53.5 at ff_hot | pulse |
+| one_pe_snr (A1 over rms noise) | 20 or more | 61.4 (A1 = 31.2 mV, 0.51 mV) | 53.7 at ff_hot | pulse |
 | pair_150ns (pulses from two 1-pe events 150 ns apart) | 2 | 2 | 2 at every corner | pair |
-| power | 4.6 mW or less | 2.06 mW | tt only | power |
-| linearity (1 to 15 pe, % of full scale) | 5 or less | 1.25 | 1.75 at ss_hot | linearity |
-| cal_residual (% of A1, 16 mismatch samples) | 10 or less | CALRES | | calres |
-| cal_uncalibrated (stretch) | printed | UNCAL | | calres |
+| power | 4.6 mW or less | 2.18 mW | tt only | power |
+| linearity (1 to 15 pe, % of full scale) | 5 or less | 1.18 | 1.71 at ss_hot | linearity |
+| cal_residual (% of A1, 16 mismatch samples) | 10 or less | 19.6 worst, 15.6 best: not met | tt only | calres |
+| cal_uncalibrated (stretch) | printed | 2.2 to 49.1 | tt only | calres |
 | cal_time | 10 us or less | 7.90 us | 7.99 us at ff | startup |
 | model_a1, model_peaks | 5% or less, 15 peaks | not built | | model |
 | input_standing | 340 uA or more | 453 uA | 450 uA at ss_cold | linearity |
 | input_loop_pm (worst of 1 pF, 5 pF pad and M1 at 110 uA) | 45 deg or more | 60.1 deg | 55.4 deg at ff_cold | loop |
-| dac_step (largest step over A1) | 0.1 or less | 0.059 (A1 = 31.1 mV) | 0.066 at ss_hot | dac |
+| dac_step (largest step over A1) | 0.1 or less | 0.059 (A1 = 31.2 mV) | 0.066 at ss_hot | dac |
 | dac_window (spare codes) | 4 or more | 20 | 17 at ss_hot | startup |
 | count_tt, count_corners (events answered by exactly one pulse) | 16 | 16 | 16 at every corner | count |
 | logic_bench, logic_cases, logic_reset | 0, 64 or more, 0 | 0, 233, 0 | no corners | logic (Icarus) |
 | flow_setup, flow_hold, flow_route | 0 or more, 0 or more, 0 | 6.22 ns, 0.156 ns, 0 | slow and fast | flow (OpenROAD, sky130hd) |
-| dac_settle (project row, 8-code step to 0.25 code) | 60 ns or less | 14.1 ns | 19.4 ns at ss_cold | dac |
+| dac_settle (project row, 8-code step to 0.25 code) | 60 ns or less | 13.9 ns | 20.0 ns at ss_cold | dac |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
