@@ -169,9 +169,9 @@ Calibration residual
 The calres bench (16 fixed-seed mismatch samples of the whole channel at tt, seeded noise at the
 anode, schematic) gives a residual threshold error of 15.6 to 19.6% of A1, against the limit of
 10%; before calibration the same thresholds would have been 2.2 to 49.1% off. The row is open
-(see ``signoff/pending`` and the design notes): the slow input ramp trips 4 to 5 mV early, and
-the shaped output carries 3.6 to 4.0 mV rms of disturbance in a quiet span, far above the 0.51 mV
-.noise estimate.
+(see ``signoff/pending`` and the design notes): the slow input ramp trips 4 to 5 mV early,
+because the baseline is still recovering from the 7 V sensor bias ramp when the threshold is
+judged (a drift of about 3 mV/us at 12 us).
 
 The count bench's waveform at tt (``doc/count_tt.png``) shows the shaped output, the calibrated
 threshold and hit over the count window.

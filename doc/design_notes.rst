@@ -174,8 +174,12 @@ tt on the schematic.
    six samples that finished before the next change, 5.9 to 9.5%, with the injected noise still
    on during the A1 event, which inflated A1.
 3. Noise switched off around the A1 event and rescaled to the .noise estimate: 15.6 to 19.6%.
-   The slow ramp trips at 10 to 11.4 mV, 4 to 5 mV early, and the quiet span before the event
-   shows 3.6 to 4.0 mV rms at shaped whatever the injected noise (0.5 uA and 0.066 uA gave the
-   same), so the disturbance comes from the circuit, most likely the clock-edge coupling seen
-   in the count bench. The next step is to find that coupling path and to measure the trip
-   level with the clock stopped after cal_done, as a host may do.
+   The slow ramp trips at 10 to 11.4 mV of depth, 4 to 5 mV early. A waveform of sample 1 (the
+   calres deck with its seed, run by hand with the signals written out) shows why: the quiet
+   span after the 7 V sensor bias ramp is not quiet. shaped is 1.1082 V before the ramp, 1.1102 V
+   at 12.0 us, 1.1052 V at 12.6 us and still falls by 2.8 mV/us, and the replica and thr move by
+   a few mV with it. The bench's 3.6 to 4.0 mV "rms" in that span is this drift, not noise
+   (0.5 uA and 0.066 uA of injected noise gave the same figure). The threshold set before the
+   ramp is therefore judged against a baseline that is still recovering from it. The next step
+   is to find the slow node disturbed by the ramp (the filtered gates and the replica are the
+   candidates), and to give the count and calres benches a settling check on the baseline.
