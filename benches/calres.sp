@@ -8,8 +8,8 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 * code_typical is the code that calibration sets on the typical sample with no mismatch; the
 * uncalibrated error is taken at that code.
 .param code_typical=35
-* inoise is sized so that the shaped rms at tt matches the pulse bench's .noise estimate
-* (0.51 mV): 0.5 uA gave 3.66 to 3.99 mV rms in eight samples, so it is scaled by 0.132.
+* inoise was scaled from 0.5 uA by 0.51 mV over 3.9 mV, a reading that turned out to be baseline
+* drift after the sensor bias ramp, so its match to the .noise estimate is not yet confirmed.
 .param inoise=0.066u
 * idc_start brings shaped about 0.3 A1 below its baseline through the DC transimpedance of about
 * 0.93 kOhm, slowly, because the pole-zero network passes a fast step at four times that gain.
