@@ -54,7 +54,10 @@ def match(edges_ns, events_ns, open_ns):
         doubled += hits > 1
         missed += hits == 0
     stray = int((~owned).sum())
-    return {"pulses": answered - stray, "edges": int(edges_ns.size), "missed": missed, "doubled": doubled, "stray": stray}
+    # unmatched counts every way that an event and its pulse can part: it is 0 only when each
+    # event has exactly one edge of its own and no edge is left over
+    return {"pulses": answered - stray, "edges": int(edges_ns.size), "missed": missed, "doubled": doubled,
+            "stray": stray, "unmatched": missed + doubled + stray}
 
 
 def main(argv=None):

@@ -87,14 +87,16 @@ of the plan (cases S1 to S3) came after the first circuits existed.
      - major
      - The loop bench takes the worst margin over a pad capacitance of 1 pF and 5 pF and over M1 at
        its 15-photoelectron current; every bench places 3 pF at the anode.
-     - loop bench
+     - loop bench; the project rows loop_pm_pad5p and loop_pm_low_current hold each case to
+       45 degrees on its own
    * - S3
      - Total pulse counts let a double pulse hide a missed event, and a stray pulse from the
        switching logic replace one.
      - major
      - Each hit rising edge is matched to an event: an event counts only with exactly one edge in
        the 100 ns after it, and every edge outside those spans is subtracted.
-     - pair and count benches through benches/pulses.py, with its unit tests
+     - pair and count benches through benches/pulses.py, with its unit tests; the project rows
+       pair_unmatched and count_unmatched hold the missed, doubled and stray edges to 0
 
 Changes since the review
 ------------------------

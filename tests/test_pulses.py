@@ -31,7 +31,7 @@ def run(path):
 
 def test_one_pulse_per_event(tmp_path):
     found = run(trace(tmp_path / "hit.txt", [(1012, 40), (1165, 60), (1615, 30)]))
-    assert found == {"pulses": 3, "edges": 3, "missed": 0, "doubled": 0, "stray": 0}
+    assert found == {"pulses": 3, "edges": 3, "missed": 0, "doubled": 0, "stray": 0, "unmatched": 0}
 
 
 def test_edge_times_are_interpolated(tmp_path):
@@ -44,12 +44,13 @@ def test_chatter_on_one_event_hides_no_missed_one(tmp_path):
     found = run(trace(tmp_path / "hit.txt", [(1012, 40), (1160, 20), (1200, 20)]))
     assert found["edges"] == 3
     assert found["pulses"] == 1 and found["doubled"] == 1 and found["missed"] == 1
+    assert found["unmatched"] == 2
 
 
 def test_stray_edge_replaces_a_missed_event(tmp_path):
     found = run(trace(tmp_path / "hit.txt", [(1012, 40), (1165, 60), (1400, 30)]))
     assert found["edges"] == 3 and found["stray"] == 1 and found["missed"] == 1
-    assert found["pulses"] == 1
+    assert found["pulses"] == 1 and found["unmatched"] == 2
 
 
 def test_late_answer_is_stray(tmp_path):
