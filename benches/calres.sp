@@ -15,6 +15,9 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 * 0.93 kOhm, slowly, because the pole-zero network passes a fast step at four times that gain.
 * The ramp then crosses the target at about 4 mV/us.
 .param idc_start=10u idc_stop=24u
+* Gear integration: with the trapezoidal rule, mismatch sample 15 stopped at 13.06 us with
+* "timestep too small" on the clock source's branch (CI run of 2026-12-23); gear runs it through.
+.option method=gear
 
 xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
 Chit hit vss 2p

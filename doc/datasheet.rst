@@ -4,7 +4,8 @@ medlar-pulse datasheet
 medlar-pulse reads one 16 x 16 analog SiPM on SKY130. Every figure below comes from the
 schematic (no block is drawn yet) with estimated wire loads and junction areas, simulated in
 ngspice 45 by ``signoff sim signoff/medlar.toml BENCH --corner CORNER`` on 2026-12-22, one bench
-at one corner a run, at the cells of the commit that carries this page. The noise figures are
+at one corner a run, at the cells of the commit that carries this page. The rows marked as
+project rows come from the ``signoff run`` of the CI run of 2026-12-23 on a clean clone. The noise figures are
 estimates from .noise integrated over 10 kHz to 500 MHz, because ngspice has no transient noise.
 
 Corners
@@ -71,6 +72,18 @@ Signal path
      - 59.2
      - 53.7
    * - Loop phase margin, worst of 1 pF and 5 pF pad and M1 at 110 uA, deg (loop, limit 45)
+     - 60.1
+     - 63.3
+     - 64.9
+     - 55.4
+     - 57.7
+   * - Loop phase margin with 5 pF at the anode, deg (loop, project row, limit 45)
+     - 71.2
+     - 74.4
+     - 76.5
+     - 65.8
+     - 67.2
+   * - Loop phase margin with 5 pF and M1 at its 15-photoelectron current, deg (loop, project row, limit 45)
      - 60.1
      - 63.3
      - 64.9
@@ -156,6 +169,18 @@ Whole channel
      - 16
      - 16
      - 16
+   * - Missed, doubled and stray hit edges of the pair (pair, project row, limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Missed, doubled and stray hit edges of the 16 events (count, project row, limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Idle supply power after calibration, mW (power, limit 4.6)
      - 2.18
      -

@@ -161,6 +161,19 @@ Injected noise of calres eight times too large
 - A trrandom voltage multiplied by a gate in a behavioural source stopped every run at 150 ns
   with a time step too small; the noise is now switched by a bench switch with a 100 kOhm shunt.
 
+One calres sample stopped with a time step too small
+----------------------------------------------------
+
+- Failure: in the CI run of 2026-12-23 (``signoff run``, calres at tt), mismatch sample 15
+  stopped at 13.06 us with "timestep too small" on the clock source's branch, so 15 of 16
+  samples gave a residual. The same deck run by hand with the same seed stopped at the same
+  point, so the failure is repeatable, not a load effect.
+- Cause: not traced to one node. It falls 50 ns after the input ramp starts and the injected
+  noise is switched back on, near a clock edge, with the trapezoidal rule.
+- Fix: the calres deck integrates with gear. Sample 15 then finished by hand with a residual of
+  17.7% (and 17.6% with gmin raised to 1e-11 under the trapezoidal rule, which also ran
+  through).
+
 Attempts on the calibration residual
 ------------------------------------
 

@@ -47,7 +47,9 @@ cycles to finish (8 us at 10 MHz).
 
 Every figure below comes from the schematic (no block is drawn yet), simulated by
 `signoff sim signoff/medlar.toml BENCH --corner CORNER` on 2026-12-22 at the cells of this commit,
-one bench at one corner a run; the worst corner is the worst of the five. The noise behind
+one bench at one corner a run; the worst corner is the worst of the five. The four project rows
+under dac_settle were added on 2026-12-23, and their figures come from the `signoff run` of
+that day's CI run on a clean clone (schematic). The noise behind
 one_pe_snr is an estimate from .noise integrated over 10 kHz to 500 MHz. The datasheet
 (`doc/datasheet.rst`) gives every corner.
 
@@ -69,6 +71,9 @@ one_pe_snr is an estimate from .noise integrated over 10 kHz to 500 MHz. The dat
 | logic_bench, logic_cases, logic_reset | 0, 64 or more, 0 | 0, 233, 0 | no corners | logic (Icarus) |
 | flow_setup, flow_hold, flow_route | 0 or more, 0 or more, 0 | 6.22 ns, 0.156 ns, 0 | slow and fast | flow (OpenROAD, sky130hd) |
 | dac_settle (project row, 8-code step to 0.25 code) | 60 ns or less | 13.9 ns | 20.0 ns at ss_cold | dac |
+| loop_pm_pad5p (project row, 5 pF at the anode) | 45 deg or more | 71.2 deg | 65.8 deg at ff_cold | loop |
+| loop_pm_low_current (project row, 5 pF and M1 at its 15-pe current) | 45 deg or more | 60.1 deg | 55.4 deg at ff_cold | loop |
+| pair_unmatched, count_unmatched (project rows: missed, doubled and stray hit edges) | 0 | 0, 0 | 0 at every corner | pair, count |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
