@@ -191,7 +191,7 @@ Whole channel
 Calibration residual
 --------------------
 
-The calres bench (16 fixed-seed mismatch samples of the whole channel at tt, seeded noise at the
+The calres bench (``signoff sim`` on 2026-12-23 with gear integration; 16 fixed-seed mismatch samples of the whole channel at tt, seeded noise at the
 anode, schematic) gives a residual threshold error of 15.6 to 19.6% of A1, against the limit of
 10%; before calibration the same thresholds would have been 2.2 to 49.1% off. The row is open
 (see ``signoff/pending`` and the design notes): the slow input ramp trips 4 to 5 mV early,

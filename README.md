@@ -59,8 +59,8 @@ one_pe_snr is an estimate from .noise integrated over 10 kHz to 500 MHz. The dat
 | pair_150ns (pulses from two 1-pe events 150 ns apart) | 2 | 2 | 2 at every corner | pair |
 | power | 4.6 mW or less | 2.18 mW | tt only | power |
 | linearity (1 to 15 pe, % of full scale) | 5 or less | 1.18 | 1.71 at ss_hot | linearity |
-| cal_residual (% of A1, 16 mismatch samples) | 10 or less | 19.6 worst, 15.6 best: not met | tt only | calres |
-| cal_uncalibrated (stretch) | printed | 2.2 to 49.1 | tt only | calres |
+| cal_residual (% of A1, 16 mismatch samples) | 10 or less | 19.6 worst, 15.6 best: not met | tt only | calres (gear, 2026-12-23) |
+| cal_uncalibrated (stretch) | printed | 2.2 to 49.1 | tt only | calres (gear, 2026-12-23) |
 | cal_time | 10 us or less | 7.90 us | 7.99 us at ff | startup |
 | model_a1, model_peaks | 5% or less, 15 peaks | not built | | model |
 | input_standing | 340 uA or more | 453 uA | 450 uA at ss_cold | linearity |
