@@ -18,6 +18,7 @@ def main():
     parser.add_argument("run", help="the count run folder, holding levels.txt and hit.txt")
     arguments = parser.parse_args()
     run = pathlib.Path(arguments.run)
+    # wrdata writes a time column before each vector: t shaped t thr t anode
     levels = np.loadtxt(run / "levels.txt")
     hit = np.loadtxt(run / "hit.txt")
     window = (levels[:, 0] > 12.5e-6)
