@@ -1,12 +1,24 @@
 CONFIG  = signoff/medlar.toml
 PYTHON ?= python3
 
-.PHONY: all rtl events test unit logic signoff count plots pending clean
+.PHONY: all rtl layout events test unit logic signoff count plots pending clean
 
 all: rtl
 
 rtl:
 	$(MAKE) -C rtl
+
+# LAYOUT
+# Each drawn block is one Magic script, layout/CELL.tcl, that writes build/gds/CELL.gds.
+DRAWN = $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/%.tcl cells/%.spice
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -n 30 build/gds/$*.log; exit 1; }
+	test -s $@
 
 events:
 	$(PYTHON) benches/events.py
@@ -23,7 +35,7 @@ logic: rtl
 	grep -qx 'failures = 0' build/logic.txt
 	grep -qx 'unknown_outputs = 0' build/logic.txt
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

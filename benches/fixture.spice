@@ -3,11 +3,13 @@
 * 2 us sensor bias ramp).
 
 * SUPPLY
-* The source ramps to vdd in 1 us and reaches the pin through the package.
+* The source ramps to vdd in 1 us. Both supply pins reach the board through the package.
 Vsupply vdd_source 0 pwl(0 {vdd_start} 1u {vdd})
 Rsupply vdd_source vdd_package 0.5
 Lsupply vdd_package vdd 1n
-Vground vss 0 0
+Vground ground_source 0 0
+Rground ground_source ground_package 0.5
+Lground ground_package vss 1n
 
 * REFERENCE CURRENT
 Iref 0 ibias 20u

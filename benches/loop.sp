@@ -12,7 +12,9 @@ medlar-pulse loop bench: phase margin of the RCG loop into the sensor, and its i
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd_package 0.5
 Lsupply vdd_package vdd 1n
-Vground vss 0 0
+Vground ground_source 0 0
+Rground ground_source ground_package 0.5
+Lground ground_package vss 1n
 
 * REFERENCE CURRENT
 Iref 0 ibias 20u

@@ -39,7 +39,7 @@ Cpad anode 0 {cpad}
 
 * BIAS SUPPLY
 * Cathode bias that tracks breakdown. ramp goes 0 to 1 V as the bias rises by 7 V from 1 V below
-* breakdown; vanode is the anode level the supply assumes.
-.subckt sipm_supply bias ramp vanode=0.4
+* breakdown; vanode is the anode level that the input stage holds (0.30 V at every corner).
+.subckt sipm_supply bias ramp vanode=0.3
 Bsupply bias 0 v={sipm_vbd0}+{sipm_tcbd}*(temper-25)+{vanode}+{sipm_vex}-7+7*v(ramp)
 .ends sipm_supply

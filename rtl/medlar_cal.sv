@@ -8,7 +8,7 @@ module medlar_cal (
   output logic       cal_fault
 );
 
-  localparam int         SETTLE_CYCLES = 30;  // baseline and DAC reservoir settle after power-up
+  localparam int         SETTLE_CYCLES = 30;  // bias tree, baseline and replica settle after power-up
   localparam logic [5:0] PARK_OFFSET   = 6'd8;
   localparam logic [5:0] MARGIN        = 6'd8;
   localparam logic [2:0] LAST_SINGLE   = 3'd3;  // bits 5 to 3 take one vote each
@@ -81,8 +81,8 @@ module medlar_cal (
       cal_fault    <= 1'b0;
     end else begin
       case (state)
-        // Park for the first trial during the wait, so the DAC reservoir has recovered
-        // from the large step away from code 0 before the first vote.
+        // Park for the first trial during the wait, so thr has long settled from the
+        // step away from code 0 before the first vote.
         SETTLE: begin
           code <= park_of(trial);
           if (settle_count == 5'(SETTLE_CYCLES - 1)) begin
