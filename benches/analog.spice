@@ -5,6 +5,7 @@
 .include ../cells/medlar_shaper.spice
 .include ../cells/medlar_comp.spice
 .include ../cells/medlar_dac.spice
+.include ../cells/medlar_decap.spice
 
 xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink medlar_bias
 xrcg vdd vss anode drain_rcg gate gate i_tail i_amp medlar_rcg
@@ -14,6 +15,7 @@ xcomp vdd vss shaped thr comp_out i_comp medlar_comp
 xdac vdd vss i_dac i_dac_sink replica d0 d1 d2 d3 d4 d5 thr medlar_dac
 Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
+xdecap vdd vss medlar_decap
 xhit_n comp_out vss vss vdd vdd hit_n sky130_fd_sc_hd__inv_1
 xhit_pin hit_n vss vss vdd vdd hit sky130_fd_sc_hd__inv_4
 Chit hit vss 2p

@@ -12,16 +12,26 @@ WINDOW_OPEN_NS = 12500.0
 FIRST_EVENT_NS = 12700.0
 GAP_NS = (150.0, 400.0)
 FLASH_NS = 0.2
+CLOCK_EDGE_NS = 50.0  # the bench clock has an edge every 50 ns
+PEAK_NS = 15.0  # photon to shaped peak, roughly
 
 
 def count_schedule():
-    """16 events of 1 to 3 photoelectrons; the fifth is a 3-pe pulse and the sixth follows it at exactly 150 ns."""
+    """16 events of 1 to 3 photoelectrons; the fifth is a 3-pe pulse and the sixth follows it at exactly 150 ns.
+
+    Four events meet a clock edge of the switching logic: two start on an edge, and two start
+    PEAK_NS before one so that the edge falls on their peak.
+    """
     rng = np.random.default_rng(SEED)
     charges = rng.integers(1, 4, size=16)
     charges[4], charges[5] = 3, 1
     gaps = rng.uniform(*GAP_NS, size=15).round(1)
     gaps[4] = 150.0
     times = FIRST_EVENT_NS + np.concatenate([[0.0], np.cumsum(gaps)])
+    for index, lead in ((2, 0.0), (8, 0.0), (11, PEAK_NS), (14, PEAK_NS)):
+        times[index] = np.ceil(times[index] / CLOCK_EDGE_NS) * CLOCK_EDGE_NS - lead
+    if np.any(np.diff(times) < GAP_NS[0]):
+        raise SystemExit("count schedule: an event moved onto a clock edge came closer than 150 ns")
     return list(zip(times.tolist(), charges.tolist()))
 
 

@@ -4,6 +4,7 @@
 .include medlar_shaper.spice
 .include medlar_comp.spice
 .include medlar_dac.spice
+.include medlar_decap.spice
 
 .subckt medlar_channel vdd vss anode ibias clk rst_n hit cal_done cal_fault
 
@@ -15,6 +16,9 @@ xcomp vdd vss shaped thr comp_out i_comp medlar_comp
 xdac vdd vss i_dac i_dac_sink replica d0 d1 d2 d3 d4 d5 thr medlar_dac
 Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
+
+* DECOUPLING
+xdecap vdd vss medlar_decap
 
 * HIT OUTPUT
 xhit_n comp_out vss vss vdd vdd hit_n sky130_fd_sc_hd__inv_1
