@@ -1,7 +1,7 @@
 CONFIG  = signoff/medlar.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout events test unit logic signoff count plots pending clean
+.PHONY: all rtl layout events test unit logic signoff count plots pending crossings clean
 
 all: rtl
 
@@ -49,6 +49,10 @@ pending:
 # MAIN JOB
 count: rtl
 	signoff sim $(CONFIG) count --corner tt
+
+# SWEEPS OUTSIDE CI
+crossings: rtl layout
+	$(PYTHON) benches/crossings.py
 
 plots: count
 	$(PYTHON) doc/plots.py build/signoff/medlar.sim.count/spec/count/tt

@@ -15,12 +15,18 @@ xcell anode cathode photon sipm_cell
 set num_threads=1
 
 * NOISE
-* ngspice has no transient noise, so this is the .noise estimate over 10 kHz to 500 MHz.
+* ngspice has no transient noise, so these are .noise estimates over 10 kHz to 500 MHz: at the
+* shaper output, and at the comparator input, where thr adds its own kT/C and the replica's noise.
 noise v(shaped) Vac dec 50 10k 500Meg
 setplot noise2
 let noise_mv = onoise_total*1e3
 print noise_mv
 set noise = $&noise_mv
+noise v(shaped, thr) Vac dec 50 10k 500Meg
+setplot noise4
+let noise_thr_mv = onoise_total*1e3
+print noise_thr_mv
+set noise_thr = $&noise_thr_mv
 
 * ONE PHOTOELECTRON
 tran 0.05n 700n 0 1n
@@ -29,6 +35,7 @@ meas tran bottom min v(shaped) from=300n to=600n
 let baseline_v = baseline
 let a1_mv = (baseline - bottom)*1e3
 let snr_1pe = a1_mv/$noise
-print baseline_v a1_mv snr_1pe
+let snr_thr = a1_mv/$noise_thr
+print baseline_v a1_mv snr_1pe snr_thr
 .endc
 .end
