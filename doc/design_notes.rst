@@ -196,3 +196,32 @@ tt on the schematic.
    ramp is therefore judged against a baseline that is still recovering from it. The next step
    is to find the slow node disturbed by the ramp (the filtered gates and the replica are the
    candidates), and to give the count and calres benches a settling check on the baseline.
+
+Clock-edge spikes at the comparator input
+-----------------------------------------
+
+- Seen in the edges bench at tt (``signoff sim signoff/medlar.toml edges --corner tt``, schematic),
+  with vss behind the same 0.5 Ohm and 1 nH as vdd and 32 kit inverters switching on the clock:
+  vss bounced by +47 / -66 mV and vdd by +-31 mV at each edge, and shaped minus thr moved by
+  +26 / -22 mV, 0.78 of A1. An event on an edge would lose most of its amplitude, and the
+  negative spikes are close to a false hit.
+- Cause: no charge is stored on chip, so each edge's current comes through the package
+  inductance. thr follows vss almost one to one through the replica's resistors and gate
+  capacitor, while shaped follows it about half as much.
+- Fix: a decoupling block (medlar_decap) of eight thin-oxide nfet gates, about 215 pF between
+  vdd and vss. The same run then gives 0.82 mV, 0.027 of A1. Three units (80 pF) gave 1.7 mV,
+  so the size keeps a margin for the corners and the extracted wiring. The decoupling is not
+  drawn yet.
+
+Baseline under a steady count rate
+----------------------------------
+
+- Run: the rate bench at tt (``signoff sim signoff/medlar.toml rate --corner tt``, schematic), one
+  photoelectron every 500 ns for 5 us (2 million a second), each in a cell of its own.
+- The level of shaped just before each event stays within 0.04 mV of the idle baseline, because
+  the pole-zero network has returned each pulse to the baseline within 400 ns. The mean of shaped
+  over the last microsecond sits 2.8 mV (0.093 A1) below the idle baseline, which is the area of
+  the pulses themselves (2.8 uA of average cell current through the DC transimpedance).
+- For the model: at a steady rate R the threshold sees no shift between pulses up to at least
+  2 million photoelectrons a second. Pile-up at random arrivals adds the tails of earlier pulses,
+  and the mean output moves by about 1.4 mV (0.047 A1) per million photoelectrons a second.
