@@ -51,8 +51,11 @@ def limit_text(row):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=2, help="cores for signoff sim")
+    parser.add_argument("--block", action="append", help="only this block (repeatable)")
     arguments = parser.parse_args()
     corners, benches, rows = settings()
+    if arguments.block:
+        benches = {block: bench for block, bench in benches.items() if block in arguments.block}
     bench_names = sorted(set(benches.values()))
     command = ["signoff", "sim", "-j", str(arguments.j), "--out", str(OUT), "--samples", "0",
                CONFIG, *bench_names, "--corner", ",".join(corners)]
