@@ -196,3 +196,80 @@ tt on the schematic.
    ramp is therefore judged against a baseline that is still recovering from it. The next step
    is to find the slow node disturbed by the ramp (the filtered gates and the replica are the
    candidates), and to give the count and calres benches a settling check on the baseline.
+
+Input stage devices drawn at the origin
+---------------------------------------
+
+- Seen in the first ``signoff extract`` of medlar_rcg: the layout held 32 lvt fingers where the
+  schematic has one merged M1, and every net of the devices was shorted to every other.
+- Cause: the kit's draw procedures reset the box to 0 0 before drawing, so every device painted
+  into the top cell landed on the origin.
+- Fix: each device is generated into a cell of its own by the kit's gencell procedure and placed
+  with its centre on the planned point.
+
+Input stage DRC on the first matched layout
+-------------------------------------------
+
+- Seen in ``signoff run signoff/medlar_rcg.toml --only drc,lvs``: LVS matched, and DRC found
+  three rules broken. Metal 1 pads under the minimum area (KLayout m1.6, Magic met1.6) on the
+  unused gate-contact rows of the 0.35 um devices, 0.25 um between the anode bar, which is over
+  3 um wide, and the tail-gate strip (m2.3ab), and 69 places of n-diffusion in the tail row and the
+  amplifier's mirror more than 15 um from a p-tap (LU.2).
+- Fix: a bar over every unused pad row, the anode bar trimmed to 0.3 um from the strip, and two
+  substrate tap strips across the block, one under the tail row and one between it and M1. The
+  degeneration resistors moved down 1 um to make room for the lower strip. The rerun passed.
+
+Loop bench with blocks that have no layout
+------------------------------------------
+
+- Seen in ``signoff run signoff/medlar_rcg.toml``: with medlar_bias and medlar_shaper listed as
+  cells with an empty layout, the locked row input_loop_pm failed with "has no layout yet; met on
+  the schematic", although the input stage itself was extracted.
+- Fix: the configuration takes the two schematics through its SPICE includes instead, and lists
+  only medlar_rcg as a cell. signoff then notes the kit devices of the loop deck that are in no
+  layout. Once the shaper is drawn, it can be listed there with its layout.
+
+Input stage layout
+------------------
+
+The input stage is drawn in Magic from the kit's device generators and is 104.6 um by
+130.6 um (13,661 um²) inside one substrate ring. From the bottom up it holds the degeneration
+resistors, the tail mirror, M1 beside the amplifier's nfet mirror, the pfet pair in an n-well
+of its own on pair_source, the bias pfets in an n-well on vdd, and at the top the anode reference's resistor and capacitors.
+The tail-gate filter and the compensation network sit on the right, beside the amplifier.
+
+- Tail mirror: one row of 18 um fingers at one pitch, in the order Dl T11 R1 T23 R1 T11 Dr, where
+  T is the 22.5 times tail, R a finger of the reference and D a shorted dummy. The row is
+  symmetric about its middle.
+- Degeneration: thirteen 2.85 by 7.5 um strips in one orientation, D t t r t t r t t r t t D,
+  with the reference's three units (r) spread among the tail's eight (t) and a dummy at each end.
+- Regulating amplifier: M2 and M2_ref split into two halves each, in common centroid as
+  A B B A with a shorted dummy at each end. The amplifier's nfet mirror is drawn the same way.
+- The bias pfets form one row, with Mamp_ref and Mvref between the two halves of Mamp_tail and
+  a dummy at each end.
+- Guard rings: a p-tap ring around the block with tap strips between the rows, and an n-tap ring
+  inside each n-well.
+- The anode runs from the tail drains to the sources of M1 on a 10 um wide metal 3 sheet, and
+  M1's drain and anode each take one 9.5 um wide metal 2 bar across its 16 fingers.
+
+The figures below come from ``signoff run signoff/medlar_rcg.toml`` on 2026-12-23, on the
+extracted stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or row
+     - Result
+   * - DRC (Magic and the kit's KLayout deck)
+     - no error
+   * - LVS (netgen)
+     - match
+   * - Wiring capacitance
+     - 1211 fF
+   * - input_loop_pm at tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 60.7, 63.6, 65.3, 56.3, 58.7 deg
+
+With the extracted stage in the channel, ``signoff sim signoff/medlar.toml loop --corner tt``
+gave pm_pad5p 71.8 deg and pm_low_current 60.7 deg, and ``pulse --corner tt`` gave A1 =
+30.6 mV over 0.504 mV of noise (snr_1pe 60.7). ``linearity --corner tt`` gave a standing current
+of 453 uA and 1.24% of full scale. These runs simulated the other blocks as schematics.
