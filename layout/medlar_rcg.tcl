@@ -31,7 +31,7 @@ proc via3 {x1 y1 x2 y2} {
     sky130::via3_draw
 }
 
-# Via from m1 up to m3, centred on (x, y).
+# via stack from m1 to m3
 proc stack {x y {half 0.2}} {
     via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     set half [expr {max($half, 0.15)}]
@@ -44,8 +44,8 @@ proc label_on {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Device cells come from the kit's generators, one cell for each set of parameters, and
-# are placed with their origin, the centre of the device, on (x, y).
+# The kit's draw procedures always paint at the origin, so each device is generated into a
+# cell of its own (one for each set of parameters) and placed with its centre on (x, y).
 set generated [dict create]
 
 proc device {kind x y parameters} {
@@ -64,16 +64,17 @@ proc mos {kind x y w l nf} {
     device $kind $x $y [list w $w l $l nf $nf guard 0 topc 1 botc 1]
 }
 
+# finger pitch of the generator
 proc pitch {l} {
     return [expr {$l + 0.29}]
 }
 
-# Via from a source or drain stripe to an m2 bar between y1 and y2.
+# source or drain stripe to an m2 bar
 proc stripe_via {x y1 y2} {
     via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
 }
 
-# Tap strip on its centreline, as the kit's guard rings are drawn, with m1 over it.
+# tap strip drawn on its centreline like the kit's guard rings, with m1 over it
 proc tap_strip {contact diffusion x1 y1 x2 y2} {
     if {$y1 == $y2} {
         rect $diffusion [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
@@ -97,9 +98,8 @@ proc ring {contact diffusion x1 y1 x2 y2} {
     tap_strip $contact $diffusion $x2 $y1 $x2 $y2
 }
 
-# Gate contact bar over the pads of the fingers between stripes first and last. Pads begin
-# offset beyond the finger, above it (below for a negative w), and the bar reaches outer
-# from the device centre.
+# Gate bar over the contact pads of the fingers between two stripes, above the device or,
+# for a negative w, below it. It reaches outer from the device centre.
 proc gate_bar {first last y w offset outer} {
     set half [expr {abs($w) / 2.0}]
     set x1 [expr {$first + 0.165}]
@@ -144,7 +144,6 @@ set rx 51.725
 set ry 8.0
 set unit 3.33
 resistor sky130_fd_pr__res_high_po_2p85 $rx $ry 2.85 7.5 13
-set kinds {d t t r t t r t t r t t d}
 for {set i 0} {$i < 13} {incr i} {
     set x($i) [expr {$rx + ($i - 6) * $unit}]
 }
@@ -254,8 +253,8 @@ foreach i {1 2 4 5 7 8 10 11} {
 via2 [expr {$x(3) - 0.6}] 22.35 [expr {$x(3) + 0.6}] 25.95
 
 # MIRROR OF THE AMPLIFIER
-# 2 um fingers split into halves, common centroid as Dm A B B A Dm (A = XMmirror_in,
-# B = XMmirror_out).
+# 5 um fingers, each device in two halves of two, common centroid as Dm A B B A Dm
+# (A = XMmirror_in, B = XMmirror_out).
 set mp [pitch 1.0]
 set my 45.0
 for {set h 0} {$h < 16} {incr h} {
