@@ -30,7 +30,7 @@ foreach bit 0 1 2 3 4 5
   let code = code + weight*(level_$bit gt supply/2)
   let weight = 2*weight
 end
-let trip = code + 8
+let trip = code + 9
 let spare_low = code
 let spare_high = 63 - trip
 let spare_codes = spare_low

@@ -10,7 +10,7 @@ module medlar_cal (
 
   localparam int         SETTLE_CYCLES = 30;  // bias tree, baseline and replica settle after power-up
   localparam logic [5:0] PARK_OFFSET   = 6'd8;
-  localparam logic [5:0] MARGIN        = 6'd8;
+  localparam logic [5:0] MARGIN        = 6'd9;  // 8 to 9 codes under the trip, half a photoelectron at tt
   localparam logic [2:0] LAST_SINGLE   = 3'd3;  // bits 5 to 3 take one vote each
 
   typedef enum logic [2:0] {

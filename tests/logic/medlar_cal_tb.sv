@@ -8,6 +8,7 @@ module medlar_cal_tb;
   localparam int SETTLE_CYCLES = 30;
   localparam int VOTES         = 12;
   localparam int CAL_CYCLES    = 80;
+  localparam int MARGIN        = 9;
   localparam int FIRST_TRIAL   = SETTLE_CYCLES + 1;
 
   logic       clk = 1'b0;
@@ -143,8 +144,8 @@ module medlar_cal_tb;
   // Expected {cal_fault, code} for a trip code.
   function automatic logic [6:0] reference(input int trip_code);
     int found = search(trip_code);
-    int final_code = (found >= 8) ? found - 8 : 0;
-    return {(found == 63) || (found < 8), 6'(final_code)};
+    int final_code = (found >= MARGIN) ? found - MARGIN : 0;
+    return {(found == 63) || (found < MARGIN), 6'(final_code)};
   endfunction
 
   // CASE RUNNER
