@@ -35,7 +35,7 @@ window follows the baseline over corners and each code is a fixed fraction of A1
 | ibias | in | 20 uA into the pin | reference current, sunk by a diode-connected nfet |
 | clk | in | CMOS, 10 MHz | calibration clock |
 | rst_n | in | CMOS | low holds the logic in reset; it must stay low until vdd is within its range |
-| hit | out | CMOS | high while a pulse is beyond the threshold, one pulse per event; valid after cal_done once the sensor bias has settled |
+| hit | out | CMOS | high while a pulse is beyond the threshold, one pulse per event; valid after cal_done from 1 us after the sensor bias ramp ends |
 | cal_done | out | CMOS | high once the threshold is set; the host raises the sensor bias after it |
 | cal_fault | out | CMOS | high with cal_done when the search never tripped or the code was clamped at 0 |
 
@@ -80,13 +80,15 @@ Rows that are not met or not built yet stand in `signoff/pending`, which CI prin
 ## Use
 
 The project needs the sign-off command `signoff` on the path, with ngspice 45, Icarus Verilog,
-OpenROAD-flow-scripts (`$FLOW_HOME`) and sky130A under `$PDK_ROOT`. Only a run that ends with
+Magic, Netgen, KLayout, OpenROAD-flow-scripts (`$FLOW_HOME`) and sky130A under `$PDK_ROOT`. Only a run that ends with
 SIGNOFF PASS is signed off; a run that ends SIGNOFF OPEN has every miss listed in
 `signoff/pending`.
 
 ```
-make count    # the main job: the count bench at tt, 16 sensor pulses after power-up calibration
-make test     # unit tests, the Icarus logic test, signoff run on each configuration, the pending list
+make count      # the main job: the count bench at tt, 16 sensor pulses after power-up calibration
+make layout     # the drawn blocks' GDS from their Magic scripts
+make test       # unit tests, the Icarus logic test, signoff run on each configuration, the pending list
+make crossings  # outside CI: each block's bench at the crossings, written to doc/crossings.rst
 ```
 
 `.ci/run` installs what the tests use and calls `make test`.
@@ -96,6 +98,7 @@ make test     # unit tests, the Icarus logic test, signoff run on each configura
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `medlar_channel.spice`, which wires them with the kit cells and the logic |
+| layout/ | one Magic script a drawn block (medlar_rcg, medlar_shaper); `make layout` writes the GDS into build/gds/ |
 | rtl/ | the calibration logic `medlar_cal.sv`, its d_cosim wrapper and the Makefile that builds what ngspice loads |
 | benches/ | the ngspice decks that sign-off runs, the sensor model, the photon schedules and their generator, and the pulse matcher |
 | benches/blocks/ | block testbenches that run by hand with the kit's `.lib` line |
