@@ -302,3 +302,42 @@ With the extracted stage in the channel, ``signoff sim signoff/medlar.toml loop 
 gave pm_pad5p 71.8 deg and pm_low_current 60.7 deg, and ``pulse --corner tt`` gave A1 =
 30.6 mV over 0.504 mV of noise (snr_1pe 60.7). ``linearity --corner tt`` gave a standing current
 of 453 uA and 1.24% of full scale. These runs simulated the other blocks as schematics.
+
+Reference leg in triode at ss_cold and 1.62 V
+---------------------------------------------
+
+- Seen in the review of the changes (operating points at a fixed code of 26, ss_cold,
+  schematic): shaped minus thr read 21.46 mV at 1.62 V and 17.12 mV at 1.71 V, then rose again
+  to 18.66 mV at 1.98 V. The startup bench at ss_cold set code 29 at 1.62 V and 27 at 1.71 V,
+  so a channel calibrated at the bottom of the supply range moves its threshold by 0.13 A1 when
+  the supply rises by 90 mV.
+- Cause: XMrefdiode needs a Vsg of 1.35 V at ss_cold, which leaves refdiode at 0.27 V and
+  XMrefleg at a Vds of 0.11 V against a Vdsat of 0.12 V. Its current, and with it ref and the
+  replica, then follows vdd.
+- Fix: XMrefdiode, XMref and XMreplica three times wider at the same ratios, which raises
+  refdiode to 0.38 V at 1.62 V, and the replica's pull-up retrimmed from 125 to 121 kOhm. The
+  same operating points (scratch deck of analog.spice at code 26, ``signoff sim --schematic
+  --at vdd=1.62,1.71,1.98``) then move monotonically from 1.62 to 1.98 V: +1.6 mV at ss_cold,
+  +2.6 mV at ss_hot, +0.1 mV at tt, -1.5 mV at ff_hot and -1.3 mV at ff_cold.
+
+DAC tap tree at the slow, low-resistor crossing
+-----------------------------------------------
+
+- Seen in the crossings run of the DAC (``benches/crossings.py --block medlar_dac``, schematic):
+  at ss transistors with low resistors, 1.62 V and -20 C, an 8-code step settled to a quarter
+  code in 387 ns against 60 ns. The review of the changes found the calibration there 2 codes
+  (11% of A1) too near the baseline.
+- Cause: the taps sit near 0.90 V at that crossing, where neither switch of a transmission gate
+  conducts on 1.62 V. The nfet's threshold rises by about 0.2 V with 0.9 V of source-to-body
+  voltage, and the pfet needs more than 0.9 V of Vsg at ss and -20 C.
+- Attempts, each an edit of the six-level tree in scratch, run at the crossing with the dac
+  bench:
+
+  1. nfet_01v8_lvt switches, W = 2 um: 114 ns.
+  2. nfet_01v8_lvt switches, W = 4 um: 64 ns.
+  3. nfet_01v8_lvt switches, W = 8 um in two fingers: 53 ns at the crossing, but 68.6 ns at
+     ss_cold, where the pfets carry the taps at 1.12 V and the wider nfets only add capacitance.
+
+- The tree is left as it was and the crossing stands open in ``signoff/pending``. A decoded tree
+  with two switches in series in place of six, or switches whose body follows the tap, are the
+  next steps.
