@@ -373,8 +373,10 @@ foreach x $cap_xs net {sinkgate ref replica} {
     }
 }
 lassign $cap_ring(sinkgate) cx1 cx2 cy1 cy2
-vwire m1 $cx1 [expr {$cy2 - 0.5}] $band_y(band1,vss) 0.23
-via1 $cx1 $band_y(band1,vss)
+foreach y [list [expr {$cap_y - 7.0}] [expr {$cap_y + 7.0}]] {
+    hwire m2 $y $cx1 [lindex $cap_ring(replica) 1] 0.6
+}
+stub band1 vss $cx1 [expr {$cy2 - 0.5}] 0.23
 
 # ROW A: R_T, REFERENCE AND REPLICA RESISTORS, RUP AND RREPLICA_UP
 # Order: dummy, eight U U' pairs, Rreplica_a Rrefa Rt Rrefb Rreplica_b, eight U' U pairs, dummy.
@@ -500,8 +502,7 @@ foreach bar [list $bar_left $bar_right] {
 }
 finish_row $y_n {rt refdiode i_sink}
 finish_row $y_n {sinkgate} 0.4
-vwire m1 $nx1 [expr {$ny1 + 0.3}] $band_y(band2,vss) 0.23
-via1 $nx1 $band_y(band2,vss)
+stub band2 vss $nx1 [expr {$ny1 + 0.3}] 0.23
 
 # ROW Q: REFERENCE DIODE, REFERENCE AND REPLICA SOURCES
 # XMref and XMreplica as two units each about XMrefdiode. The 6 um diode unit is raised
