@@ -48,7 +48,12 @@ proc vwire {layer x y1 y2 width} {
 # DEVICE CELLS
 # Each generated cell is saved to build/gds/cells so that its contacts can be read back.
 proc device {generator args} {
+    global made
+    if {[info exists made($generator,$args)]} {
+        return $made($generator,$args)
+    }
     set cell [magic::gencell_makecell sky130::$generator {*}$args]
+    set made($generator,$args) $cell
     cellname filepath $cell build/gds/cells
     load $cell
     save
@@ -132,7 +137,7 @@ proc ring {cx cy gw gh diff contact} {
 
 # TRUNKS AND BANDS
 # Metal3 trunks run up the left edge, one a net. Metal2 tracks run left to them.
-set trunk_nets {vss vdd rt shaped ref replica refdiode i_sink sinkgate sinkdiode sinksource refsource}
+set trunk_nets {vss vdd rt shaped ref replica refdiode i_sink sinkgate refgate sinkdiode sinksource refsource}
 set trunk_pitch 2.0
 foreach net $trunk_nets {
     set trunk_x($net) [expr {1.5 + $trunk_pitch * [lsearch $trunk_nets $net]}]
@@ -179,44 +184,37 @@ proc finish_band {name} {
 }
 
 # RESISTOR ARRAYS
-# One generator array a group, strips side by side, with its substrate ring.
-# The first and the last strip are dummies.
-proc res_array {name l count x y} {
-    global arrays
-    set cell [device sky130_fd_pr__res_high_po_2p85 w 2.85 l $l nx $count guard 1 viagl 100 viagr 100]
-    set pads [contacts $cell xpolycontact]
-    set strips {}
-    foreach r $pads {
-        set xc [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
-        if {[lindex $r 1] > 0} {
-            dict set strips $xc top [list [lindex $r 1] [lindex $r 3]]
-        } else {
-            dict set strips $xc bottom [list [lindex $r 1] [lindex $r 3]]
-        }
-    }
-    set xs [lsort -real [dict keys $strips]]
-    set li [contacts $cell locali]
-    set rx1 [tcl::mathfunc::min {*}[lmap r $li {lindex $r 0}]]
-    set rx2 [tcl::mathfunc::max {*}[lmap r $li {lindex $r 2}]]
-    set ry1 [tcl::mathfunc::min {*}[lmap r $li {lindex $r 1}]]
-    set ry2 [tcl::mathfunc::max {*}[lmap r $li {lindex $r 3}]]
-    # place so that the first strip sits at x and the ring's lower edge at y
-    set ox [expr {$x - [lindex $xs 0]}]
-    set oy [expr {$y - $ry1}]
-    place $cell $ox $oy
+# One generator strip a cell, placed side by side at one pitch with the bodies aligned at the
+# bottom, in a substrate ring. The first and the last strip are dummies.
+proc res_array {name lengths x y} {
+    global arrays pitch
     set k 0
-    foreach xc $xs {
-        set top [dict get $strips $xc top]
-        set bottom [dict get $strips $xc bottom]
-        set arrays($name,$k,x) [expr {$ox + $xc}]
-        set arrays($name,$k,top) [list [expr {$oy + [lindex $top 0] + 0.1}] [expr {$oy + [lindex $top 1] - 0.1}]]
-        set arrays($name,$k,bottom) [list [expr {$oy + [lindex $bottom 0] + 0.1}] [expr {$oy + [lindex $bottom 1] - 0.1}]]
+    set top_end $y
+    foreach l $lengths {
+        set cell [device sky130_fd_pr__res_high_po_2p85 w 2.85 l $l nx 1 guard 0]
+        set pads [lsort -real -index 1 [contacts $cell xpolycontact]]
+        lassign [lindex $pads 0] bx1 by1 bx2 by2
+        lassign [lindex $pads 1] tx1 ty1 tx2 ty2
+        set xs [expr {$x + $pitch * $k}]
+        set oy [expr {$y + 0.9 - $by1}]
+        place $cell $xs $oy
+        set arrays($name,$k,x) $xs
+        set arrays($name,$k,bottom) [list [expr {$oy + $by1 + 0.1}] [expr {$oy + $by2 - 0.1}]]
+        set arrays($name,$k,top) [list [expr {$oy + $ty1 + 0.1}] [expr {$oy + $ty2 - 0.1}]]
+        set top_end [expr {max($top_end, $oy + $ty2)}]
+        set half [expr {($bx2 - $bx1) / 2.0}]
         incr k
     }
-    set arrays($name,count) $count
-    set arrays($name,ring) [list [expr {$ox + $rx1 + 0.085}] [expr {$oy + $ry1}] [expr {$ox + $rx2 - 0.085}] [expr {$oy + $ry2}]]
+    set arrays($name,count) $k
+    set x1 [expr {$x - $half - 0.9}]
+    set x2 [expr {$x + $pitch * ($k - 1) + $half + 0.9}]
+    set y2 [expr {$top_end + 0.9}]
+    ring [expr {($x1 + $x2) / 2.0}] [expr {($y + $y2) / 2.0}] [expr {$x2 - $x1}] [expr {$y2 - $y}] psd psc
+    set arrays($name,ring) [list $x1 $y $x2 $y2]
     return $arrays($name,ring)
 }
+
+proc repeat {count value} { return [lrepeat $count $value] }
 
 proc strip_x {name k} { global arrays; return $arrays($name,$k,x) }
 
@@ -293,36 +291,41 @@ proc grid {origin x} {
     return [expr {$origin + $pitch * ceil(($x - $origin) / $pitch - 1e-6)}]
 }
 
-band band0 1.0 {vss rt shaped i_sink sinkgate}
+band band0 1.0 {vss rt shaped i_sink sinkgate refgate}
 set row_b 6.5
 
-# one 15 kOhm unit a strip: R S S S S D R S S S S R between dummies
+# One degeneration unit a strip, R S S S S D R S S S S R between dummies: 15 kOhm for the
+# diode and the reference leg, 12 kOhm for the sink.
 set degeneration {dummy refsource sinksource sinksource sinksource sinksource sinkdiode
     refsource sinksource sinksource sinksource sinksource refsource dummy}
-lassign [res_array sink 130.59 14 $grid_b $row_b] sink_x1 sink_y1 sink_x2 sink_y2
+set lengths {}
+foreach net $degeneration {
+    lappend lengths [expr {$net eq "sinksource" ? 105 : 130.59}]
+}
+lassign [res_array sink $lengths $grid_b $row_b] sink_x1 sink_y1 sink_x2 sink_y2
 
 # R1 as five units of 127.96 um in series, rt to shaped
-lassign [res_array r1 127.96 7 [grid $grid_b [expr {$sink_x2 + 3.2}]] $row_b] r1_x1 r1_y1 r1_x2 r1_y2
+lassign [res_array r1 [repeat 7 127.96] [grid $grid_b [expr {$sink_x2 + 3.2}]] $row_b] r1_x1 r1_y1 r1_x2 r1_y2
 
 # R2 as two units of 90.17 um in series, shaped to ref
-lassign [res_array r2 90.17 4 [grid $grid_b [expr {$r1_x2 + 3.2}]] $row_b] r2_x1 r2_y1 r2_x2 r2_y2
+lassign [res_array r2 [repeat 4 90.17] [grid $grid_b [expr {$r1_x2 + 3.2}]] $row_b] r2_x1 r2_y1 r2_x2 r2_y2
 
-# C1 and Rsinkf share the right column with the MOS capacitors above them
+# C1 and the two gate filters share the right column with the MOS capacitors above them
 set column_c [expr {$r2_x2 + 2.0}]
 set mim [device sky130_fd_pr__cap_mim_m3_1 w 21.36 l 21.36]
 set mim_x [expr {$column_c + 11.7}]
 set mim_y [expr {$row_b + 3.0 + 10.88}]
 place $mim $mim_x $mim_y
 
-# Rsinkf as six units of 71.99 um in series, i_sink to sinkgate
-lassign [res_array sinkf 71.99 8 [grid $grid_b [expr {$mim_x + 11.7 + 3.2}]] $row_b] sinkf_x1 sinkf_y1 sinkf_x2 sinkf_y2
+# Rsinkf and Rsinkf_ref as six units of 71.99 um each in series, from i_sink
+lassign [res_array filter [repeat 14 71.99] [grid $grid_b [expr {$mim_x + 11.7 + 3.2}]] $row_b] filter_x1 filter_y1 filter_x2 filter_y2
 
 set row_b_top [expr {max($sink_y2, $r1_y2)}]
-set row_a [band band1 [expr {$row_b_top + 1.5}] {refsource sinksource sinkdiode shaped sinkgate vss ref replica vdd}]
+set row_a [band band1 [expr {$row_b_top + 1.5}] {refsource sinksource sinkdiode shaped sinkgate refgate vss ref replica vdd}]
 set row_a [expr {$row_a + 0.5}]
 
 # ROW B WIRING
-foreach name {sink r1 r2 sinkf} {
+foreach name {sink r1 r2 filter} {
     dummy $name 0
     dummy $name [expr {$arrays($name,count) - 1}]
     ring_stub $name band0 vss bottom
@@ -332,11 +335,13 @@ for {set k 1} {$k <= 12} {incr k} {
     pad sink $k bottom band0 vss
 }
 pad r1 1 bottom band0 rt
-pad r1 [expr {5}] [chain r1 {1 2 3 4 5} bottom] band1 shaped
+pad r1 5 [chain r1 {1 2 3 4 5} bottom] band1 shaped
 pad r2 1 top band1 shaped
 pad r2 2 [chain r2 {1 2} top] band1 ref
-pad sinkf 1 bottom band0 i_sink
-pad sinkf 6 [chain sinkf {1 2 3 4 5 6} bottom] band0 sinkgate
+pad filter 1 bottom band0 i_sink
+pad filter 6 [chain filter {1 2 3 4 5 6} bottom] band0 sinkgate
+pad filter 7 bottom band0 i_sink
+pad filter 12 [chain filter {7 8 9 10 11 12} bottom] band0 refgate
 
 # C1: top plate (metal4) to rt, bottom plate (metal3) to shaped, both down to band0
 set plate_bottom [expr {$mim_y - 10.88}]
@@ -350,21 +355,22 @@ via2 [expr {$mim_x + 4.0}] $band_y(band0,shaped)
 set band_reach(band0,shaped) [expr {max($band_reach(band0,shaped), $mim_x + 4.0)}]
 
 # MOS CAPACITORS
-# XCsinkf, XCref and XCreplica, each in its own substrate ring to keep every diffusion near a tap
+# XCsinkf, XCsinkf_ref, XCref and XCreplica, each in its own substrate ring to keep every
+# diffusion near a tap
 set cap [mos_unit sky130_fd_pr__nfet_01v8 w 30 l 4 nf 4]
 set cap_y [expr {$row_b_top - 18.0}]
+set cap_nets {sinkgate refgate ref replica}
 set cap_xs {}
-foreach k {0 1 2} {
+foreach k {0 1 2 3} {
     lappend cap_xs [expr {$column_c + 11.0 + 20.5 * $k}]
 }
-foreach x $cap_xs net {sinkgate ref replica} {
+foreach x $cap_xs net $cap_nets {
     place [dict get $cap cell] $x $cap_y
     lassign [gate_bar $cap [list $x] $cap_y] x1 y1 x2 y2
     stub band1 $net [grid $grid_b [expr {$x1 + 1.0}]] $y2
     set cap_ring($net) [ring $x [expr {$cap_y + 0.6}] 19.6 33.6 psd psc]
     lassign $cap_ring($net) cx1 cx2 cy1 cy2
     foreach y [list [expr {$cap_y - 7.0}] [expr {$cap_y + 7.0}]] {
-        hwire m2 $y $cx1 $cx2 0.6
         via1 $cx1 $y
         via1 $cx2 $y
         foreach c {0 1 2 3 4} {
@@ -381,7 +387,7 @@ stub band1 vss $cx1 [expr {$cy2 - 0.5}] 0.23
 # ROW A: R_T, REFERENCE AND REPLICA RESISTORS, RUP AND RREPLICA_UP
 # Order: dummy, eight U U' pairs, Rreplica_a Rrefa Rt Rrefb Rreplica_b, eight U' U pairs, dummy.
 # U are the units of XRup and U' those of XRreplica_up, so both pull-ups share one centroid.
-lassign [res_array rt 72.58 39 $grid_a $row_a] rt_x1 rt_y1 rt_x2 rt_y2
+lassign [res_array rt [repeat 39 72.58] $grid_a $row_a] rt_x1 rt_y1 rt_x2 rt_y2
 dummy rt 0
 dummy rt 38
 ring_stub rt band1 vss bottom
@@ -487,21 +493,30 @@ foreach x $n_xs leg $legs {
         stub band2 [dict get $source_net $leg] [column_x $sink_unit $x $c] [expr {$y_n + [dict get $sink_unit sd_bottom]}] 0.23
     }
 }
-# gate bars: sinkgate on both sides of the diode unit, which has its own on i_sink
-set bar_left [gate_bar $sink_unit [lrange $n_xs 1 5] $y_n]
-set bar_diode [gate_bar $sink_unit [lrange $n_xs 6 6] $y_n]
-set bar_right [gate_bar $sink_unit [lrange $n_xs 7 12] $y_n]
+# Gate bars by group: sinkgate on the sink units, refgate on the reference leg, i_sink on
+# the diode. refgate runs on a second track just above the bars.
+set bars {}
+foreach {first last net} {1 1 refgate 2 5 sinkgate 6 6 i_sink 7 7 refgate 8 11 sinkgate 12 12 refgate} {
+    lappend bars [list [gate_bar $sink_unit [lrange $n_xs $first $last] $y_n] $net]
+}
 bridge $sink_unit [lindex $n_xs 6] $y_n 1
-set gate_y [expr {([lindex $bar_left 1] + [lindex $bar_left 3]) / 2.0}]
+lassign [lindex $bars 0 0] bx1 by1 bx2 by2
+set gate_y [expr {($by1 + $by2) / 2.0}]
 set row_track(sinkgate) [expr {$gate_y - $y_n}]
+set row_track(refgate) [expr {$by2 + 0.6 - $y_n}]
 set row_reach(sinkgate) 0
-foreach bar [list $bar_left $bar_right] {
-    set x [expr {[lindex $bar 0] + 1.0}]
-    via1 $x $gate_y
-    set row_reach(sinkgate) [expr {max($row_reach(sinkgate), $x)}]
+set row_reach(refgate) 0
+foreach bar $bars {
+    lassign $bar box net
+    if {$net eq "i_sink"} continue
+    set x [expr {[lindex $box 0] + 1.0}]
+    set y [expr {$y_n + $row_track($net)}]
+    vwire m1 $x $gate_y $y 0.32
+    via1 $x $y
+    set row_reach($net) [expr {max($row_reach($net), $x)}]
 }
 finish_row $y_n {rt refdiode i_sink}
-finish_row $y_n {sinkgate} 0.4
+finish_row $y_n {sinkgate refgate} 0.4
 stub band2 vss $nx1 [expr {$ny1 + 0.3}] 0.23
 
 # ROW Q: REFERENCE DIODE, REFERENCE AND REPLICA SOURCES
