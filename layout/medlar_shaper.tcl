@@ -385,22 +385,23 @@ foreach y [list [expr {$cap_y - 7.0}] [expr {$cap_y + 7.0}]] {
 stub band1 vss $cx1 [expr {$cy2 - 0.5}] 0.23
 
 # ROW A: R_T, REFERENCE AND REPLICA RESISTORS, RUP AND RREPLICA_UP
-# Order: dummy, eight U U' pairs, Rreplica_a Rrefa Rt Rrefb Rreplica_b, eight U' U pairs, dummy.
-# U are the units of XRup and U' those of XRreplica_up, so both pull-ups share one centroid.
-lassign [res_array rt [repeat 39 72.58] $grid_a $row_a] rt_x1 rt_y1 rt_x2 rt_y2
+# Order: dummy, eight U U' pairs, Rreplica_a Rrefa Rt Rrefb Rreplica_b, U and U' alternating
+# from U to U, dummy. U are the 16 units of XRup and U' the 15 of XRreplica_up, so both
+# pull-ups share one centroid.
+lassign [res_array rt [repeat 38 72.58] $grid_a $row_a] rt_x1 rt_y1 rt_x2 rt_y2
 dummy rt 0
-dummy rt 38
+dummy rt 37
 ring_stub rt band1 vss bottom
 set up {}
 set replica_up {}
 for {set k 1} {$k <= 15} {incr k 2} { lappend up $k; lappend replica_up [expr {$k + 1}] }
-for {set k 22} {$k <= 36} {incr k 2} { lappend replica_up $k; lappend up [expr {$k + 1}] }
-set levels {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+for {set k 22} {$k <= 36} {incr k 2} { lappend up $k }
+for {set k 23} {$k <= 35} {incr k 2} { lappend replica_up $k }
+set row_n [band band2 [expr {$rt_y2 + 1.5}] {vss rt replica sinksource refsource sinkdiode}]
 pad rt 1 bottom band1 vdd
-pad rt 37 [chain rt $up bottom $levels] band1 ref
-set levels {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+pad rt 36 [chain rt $up bottom [repeat 15 0]] band1 ref
 pad rt 2 bottom band1 vdd
-pad rt 36 [chain rt $replica_up bottom $levels] band1 replica
+pad rt 35 [chain rt $replica_up bottom [repeat 14 1]] band2 replica
 pad rt 18 bottom band1 ref
 link rt 18 20 top 0
 pad rt 20 bottom band1 vss
@@ -408,8 +409,6 @@ pad rt 17 bottom band1 replica
 link rt 17 21 top 1
 pad rt 21 bottom band1 vss
 pad rt 19 bottom band1 vss
-
-set row_n [band band2 [expr {$rt_y2 + 1.5}] {vss rt sinksource refsource sinkdiode}]
 pad rt 19 top band2 rt
 
 # MOS ROW HELPERS
@@ -520,10 +519,13 @@ finish_row $y_n {sinkgate refgate} 0.4
 stub band2 vss $nx1 [expr {$ny1 + 0.3}] 0.23
 
 # ROW Q: REFERENCE DIODE, REFERENCE AND REPLICA SOURCES
-# XMref and XMreplica as two units each about XMrefdiode. The 6 um diode unit is raised
-# 0.125 um so that every gate contact lies on one bar.
+# XMref and XMreplica as two units each about XMrefdiode. The narrower units are raised so
+# that every gate contact lies on one bar.
 set ref_unit [mos_unit sky130_fd_pr__pfet_01v8 w 6.25 l 2 nf 4]
-set diode_unit [mos_unit sky130_fd_pr__pfet_01v8 w 6 l 2 nf 4]
+set units(ref) $ref_unit
+set units(replica) [mos_unit sky130_fd_pr__pfet_01v8 w 6.0625 l 2 nf 4]
+set units(refdiode) [mos_unit sky130_fd_pr__pfet_01v8 w 6 l 2 nf 4]
+set units(dummy) $ref_unit
 set ref_legs {dummy ref replica refdiode replica ref dummy}
 set y_q [expr {$ny2 + 1.8 + 1.2 + 3.125}]
 set q_xs {}
@@ -532,19 +534,16 @@ row_tracks {vdd {-2.3} ref {-0.9} replica {0.5} refdiode {1.9}}
 lassign [well_ring [expr {([lindex $q_xs 0] + [lindex $q_xs end]) / 2.0}] [expr {$y_q + 0.5}] \
     [expr {[lindex $q_xs end] - [lindex $q_xs 0] + 11.8}] 9.8 $y_q] qx1 qx2 qy1 qy2
 foreach x $q_xs leg $ref_legs {
-    if {$leg eq "refdiode"} {
-        set unit $diode_unit
-        set y [expr {$y_q + 0.125}]
-        bridge $unit $x $y 1
-        bridge $unit $x $y 3
-    } else {
-        set unit $ref_unit
-        set y $y_q
-    }
+    set unit $units($leg)
+    set y [expr {$y_q + [dict get $ref_unit gy1] - [dict get $unit gy1]}]
     place [dict get $unit cell] $x $y
     if {$leg eq "dummy"} {
         dummy_unit $unit $x $y [expr {$x < [lindex $q_xs 1] ? $qx1 : $qx2}]
         continue
+    }
+    if {$leg eq "refdiode"} {
+        bridge $unit $x $y 1
+        bridge $unit $x $y 3
     }
     foreach c {0 2 4} { over $unit $x $y_q $c vdd }
     foreach c {1 3} { over $unit $x $y_q $c $leg }
