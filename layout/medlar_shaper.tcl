@@ -560,7 +560,8 @@ set mirror {dummy}
 for {set k 0} {$k < 12} {incr k} { lappend mirror diode out diode }
 lappend mirror dummy
 for {set k 0} {$k < 38} {incr k} { lappend p_xs [expr {$left_edge + 4.0 + 4.2 * $k}] }
-row_tracks {vdd {-10.0 0.0 10.0} drain {-7.0 3.5} rt {-3.5 7.0}}
+# rt takes one narrow track: each track over the mirror adds about 20 fF to it.
+row_tracks {vdd {-10.0 0.0 10.0} drain {-7.0 3.5} rt {7.0}}
 lassign [well_ring [expr {([lindex $p_xs 0] + [lindex $p_xs end]) / 2.0}] [expr {$y_p + 0.6}] \
     [expr {[lindex $p_xs end] - [lindex $p_xs 0] + 6.0}] 28.4 $y_p] px1 px2 py1 py2
 foreach x $p_xs leg $mirror {
@@ -580,7 +581,8 @@ foreach x $p_xs leg $mirror {
     }
 }
 gate_bar $mirror_unit [lrange $p_xs 1 36] $y_p
-finish_row $y_p {vdd rt} 0.8
+finish_row $y_p {vdd} 0.8
+finish_row $y_p {rt} 0.4
 finish_row $y_p {drain} 0.8 [expr {[lindex $p_xs 1] - 1.0}]
 # one nwell for rows Q and P
 rect nwell [expr {$qx1 - 0.6}] $qy2 [expr {$qx2 + 0.6}] $py1
