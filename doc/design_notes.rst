@@ -302,3 +302,111 @@ With the extracted stage in the channel, ``signoff sim signoff/medlar.toml loop 
 gave pm_pad5p 71.8 deg and pm_low_current 60.7 deg, and ``pulse --corner tt`` gave A1 =
 30.6 mV over 0.504 mV of noise (snr_1pe 60.7). ``linearity --corner tt`` gave a standing current
 of 453 uA and 1.24% of full scale. These runs simulated the other blocks as schematics.
+
+Shaper capacitors tied to vss only through the substrate
+--------------------------------------------------------
+
+- Seen in the first ``signoff run signoff/medlar_shaper.toml`` (lvs): the three MOS gate
+  capacitors reached the rest of vss only through the substrate.
+- Cause: the stub from the capacitors' rings to the vss track was painted by hand, so the track
+  was never drawn out to it, and only the first ring had a stub. The sink row's ring had the same
+  fault, which no check reported because only dummies sit on it.
+- Fix: both stubs go through the script's band helper, which extends the track, and the
+  capacitors' two vss tracks run through every ring.
+
+Pulse bench with the undrawn blocks listed
+------------------------------------------
+
+- Seen in the same run: with the other four blocks listed in ``signoff/medlar_shaper.toml`` as
+  cells with ``layout = ""``, one_pe_snr failed as "has no layout yet; met on the schematic".
+- Fix: the configuration lists the shaper alone. The pulse bench includes the other blocks
+  itself (through ``benches/analog.spice``), and they enter as schematics.
+
+Extracted shaper amplitude below the schematic's
+------------------------------------------------
+
+- Seen in ``signoff sim signoff/medlar_shaper.toml pulse --corner tt`` on the circuit with the
+  reference leg on its own gate filter: A1 = 26.8 mV on the extracted shaper against 32.0 mV on
+  the schematic without wire loads (``--schematic``). The noise fell with the bandwidth (0.449
+  against 0.551 mV), so snr_1pe rose from 58.1 to 59.6.
+- Cause: the extraction put 370 fF on rt, where 20 fF was estimated, and 541 fF on drain
+  against 30 fF. Most of rt's share was coupling to vdd (174 fF) and to drain (74 fF) in the
+  input mirror, where XMout's 24 drain strips run beside source strips and gates, and where
+  two 0.8 um metal 2 tracks carried rt across the row.
+- Attempts: a trunk order that moved rt away from shaped changed A1 by 1% and was dropped. A
+  single 0.4 um track for rt across the mirror took rt to 331 fF (151 fF to vdd, 59 fF to drain),
+  and A1 rose from 27.25 to 27.62 mV. The same track in metal 3 gave 331 fF too (Magic
+  extraction run by hand). What is left comes with the mirror's fingers.
+- On the final circuit A1 is 27.6 mV extracted against 31.1 mV on the schematic at tt, and every
+  row that was run still holds. Figures taken as a ratio to A1 (dac_step, cal_residual) should
+  grow by about the same 11%. Their benches were not run on the extracted shaper. The settling
+  after the sensor bias ramp is slower too: ``signoff sim signoff/medlar.toml settle --corner
+  tt`` gave 0.65 us with the shaper and the input stage extracted, against 0.41 us on the
+  schematics.
+
+Shaper layout
+-------------
+
+The shaper is drawn in Magic from the kit's device generators and is 203.0 um by 292.5 um
+(59,382 um²). From the bottom up it holds the degeneration strips with R1 and R2, the R_T array,
+the sink row, the reference pfets and, at the top, the input mirror. A column on the right of the
+bottom row holds C1, the two gate filters and the four MOS gate capacitors. Every net that leaves
+its row has a metal 3 trunk on the left edge, and metal 2 tracks join the rows to the trunks.
+
+- Input mirror: XMdiode and XMout as 24 and 12 units of four 25 um fingers, in the order D O D
+  twelve times, with a dummy at each end, in one n-well ring. The diode units are tied to the
+  gate bar over their drain columns.
+- Sink row: one two-finger unit for each 10 uA (XMsink 8, XMrefleg 3, XMsinkd 1), in the order
+  R S S S S D R S S S S R with a dummy at each end. The degeneration strips below follow the same
+  order, 130.59 um for the diode and the reference leg and 105 um for the sink.
+- Reference pfets: XMref and XMreplica as two four-finger units each about XMrefdiode, with a
+  dummy at each end. The narrower units are raised so that every gate contact lies on one bar.
+- R_T array: 38 strips of 72.58 um. Rreplica_a, Rrefa, Rt, Rrefb and Rreplica_b sit in the middle,
+  and the 16 units of XRup and the 15 of XRreplica_up alternate on both sides of them, so both
+  pull-ups share one centroid.
+- R1 (five 127.96 um strips), R2 (two 90.17 um strips) and the two gate filters (six 71.99 um
+  strips each) have arrays of their own. Every strip is 2.85 um wide and vertical, and every
+  array has a dummy at each end and a substrate ring.
+- The schematic states each long resistor as the units drawn. XRreplica_up uses 15 of XRup's
+  units, 0.6% above the single 1100 um strip that it replaces.
+- MOS gate capacitors and C1 are drawn as the schematic gives them, each capacitor in its own
+  substrate ring to keep every diffusion near a tap.
+
+The figures below come from ``signoff run signoff/medlar_shaper.toml`` on 2026-12-23 (2 min 1 s
+on one core), on the extracted shaper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or row
+     - Result
+   * - DRC (Magic and the kit's KLayout deck)
+     - no error
+   * - LVS (netgen)
+     - match
+   * - Wiring capacitance
+     - 2080 fF
+   * - one_pe_snr at tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 60.6, 68.6, 62.8, 57.4, 53.9
+   * - A1 at tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 27.6, 28.4, 29.4, 24.6, 26.3 mV
+
+With the extracted shaper and the extracted input stage in the channel, and the other blocks as
+schematics, ``signoff sim signoff/medlar.toml BENCH --corner tt`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at tt
+   * - pulse
+     - A1 = 27.8 mV, noise 0.453 mV, snr_1pe 61.4, snr_thr 57.2
+   * - linearity
+     - 1.12% of full scale, standing current 453 uA
+   * - loop
+     - input_loop_pm 60.7 deg, pm_pad5p 71.9 deg, pm_low_current 60.7 deg
+   * - settle
+     - 0.65 us
+
+The picture ``doc/medlar_shaper_layout.png`` is made by ``doc/layout_png.py`` from the GDS that
+``make layout`` writes.
