@@ -6,10 +6,10 @@ cellname create medlar_shaper
 load medlar_shaper
 
 # PAINT HELPERS
-proc i {x} { return [expr {int(round($x * 200.0))}] }
+proc to_internal {x} { return [expr {int(round($x * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    box values [to_internal $x1] [to_internal $y1] [to_internal $x2] [to_internal $y2]
     paint $layer
 }
 
@@ -77,7 +77,7 @@ proc contacts {cell type} {
 }
 
 proc place {cell x y} {
-    box values [i $x] [i $y] [i $x] [i $y]
+    box values [to_internal $x] [to_internal $y] [to_internal $x] [to_internal $y]
     getcell $cell child 0 0
 }
 
@@ -124,7 +124,7 @@ proc column_x {unit x column} {
 
 # Substrate or well ring, measured to the contact centres, with metal1 on both sides.
 proc ring {cx cy gw gh diff contact} {
-    box values [i $cx] [i $cy] [i $cx] [i $cy]
+    box values [to_internal $cx] [to_internal $cy] [to_internal $cx] [to_internal $cy]
     set parameters [dict merge $sky130::ruleset [dict create \
         plus_diff_type $diff plus_contact_type $contact sub_type psub \
         viagl 100 viagr 100 full_metal 1]]
@@ -215,8 +215,6 @@ proc res_array {name lengths x y} {
 }
 
 proc repeat {count value} { return [lrepeat $count $value] }
-
-proc strip_x {name k} { global arrays; return $arrays($name,$k,x) }
 
 # Dummy strip: both pads to the nearer side of the ring.
 proc dummy {name k} {
@@ -598,7 +596,7 @@ foreach net $trunk_nets {
 
 # PORTS
 proc pin {name layer x1 y1 x2 y2 index} {
-    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    box values [to_internal $x1] [to_internal $y1] [to_internal $x2] [to_internal $y2]
     label $name c $layer
     port make $index
 }
