@@ -237,9 +237,9 @@ proc ring_stub {name band net side} {
 }
 
 # Pad of a strip to a band track: top pads go up, bottom pads go down.
-proc pad {name k side band net {offset 0.0}} {
+proc pad {name k side band net} {
     global arrays
-    set x [expr {$arrays($name,$k,x) + $offset}]
+    set x $arrays($name,$k,x)
     if {$side eq "top"} {
         set y [lindex $arrays($name,$k,top) 0]
     } else {
@@ -279,7 +279,7 @@ proc chain {name strips first {levels {}}} {
     return [expr {$side eq "top" ? "bottom" : "top"}]
 }
 
-# ROW B: SINK DEGENERATION, R1, R2, MOS CAPACITORS, C1, RSINKF
+# ROW B: SINK DEGENERATION, R1, R2, C1, GATE FILTERS, MOS CAPACITORS
 # Row A strips sit half a pitch off row B, so stubs from the two rows never share an x.
 set pitch 3.33
 set grid_b [expr {$left_edge + 2.5}]
