@@ -407,6 +407,10 @@ schematics, ``signoff sim signoff/medlar.toml BENCH --corner tt`` gave:
      - input_loop_pm 60.7 deg, pm_pad5p 71.9 deg, pm_low_current 60.7 deg
    * - settle
      - 0.65 us
+   * - pair
+     - 2 pulses from the two events, none unmatched
+   * - count
+     - 16 pulses from 16 events, none unmatched
 
 The picture ``doc/medlar_shaper_layout.png`` is made by ``doc/layout_png.py`` from the GDS that
 ``make layout`` writes.
