@@ -102,8 +102,8 @@ Changes since the review
 ------------------------
 
 Four changes to the plan were made while the blocks were designed. Each answers a failing case
-found in simulation (see the design notes), and none has yet had a review by people outside the
-design work, so the item stands in ``signoff/pending``.
+found in simulation (see the design notes). They were reviewed with the later changes, in the
+review of the changes below.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +133,152 @@ design work, so the item stands in ``signoff/pending``.
      - The baseline and the DAC were still settling during the first votes, and the trip code
        came out 5 codes low at tt.
      - Icarus logic test, startup bench (cal_time) at every corner
+
+Review of the built channel
+---------------------------
+
+A reviewer read the landed netlists, logic, benches and notes against the specification, and the
+count waveform at tt and the CI report were read with it. Each finding below was checked against
+the netlist values or a run. The last column names the run or row that would fail without the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The calres bench moved its own baseline: the noise source's 100 kOhm shunt drew 3 uA from
+       the anode in some windows and not in others, 9% of A1 on every measured depth, and the
+       "quiet rms" that sized the noise was that step.
+     - serious
+     - The noise is a seeded PWL current with no DC path, sized from the pulse bench's .noise
+       estimate and checked as rms about a local mean; a drifting baseline voids the figure; the
+       32 switching inverters of the count bench are in calres too.
+     - calres bench (cal_residual, 16 samples at tt, and cal_residual_corners)
+   * - B2
+     - code = trip - 8 put the threshold 7 to 8 LSB under the trip, one-sided, and the LSB follows
+       the resistor sheet while A1 does not (A1 / LSB 15.2 at ss_hot, 18.5 at ff).
+     - serious
+     - A margin of 9 codes, so the threshold sits 8 to 9 LSB under the trip.
+     - Icarus logic test (reference model with the margin of 9), cal_residual_corners at every
+       corner
+   * - B3
+     - The replica and shaped took different shares of vdd, so a supply move after calibration
+       moved the threshold depth by about 0.07 A1.
+     - major
+     - The replica's pull-up and current retrimmed to the baseline's supply coupling, and the
+       reference leg kept out of triode at ss_cold (R1 below).
+     - supply bench (supply_move_up, supply_move_back), supplydc bench (supply_spread); the
+       slowramp bench calibrates behind a 1 ms supply ramp
+   * - B4
+     - The shared sink gate was kicked through XMsink by the 0.8 V fall of rt in the 7 V sensor bias
+       ramp, and moved ref and the replica for about a microsecond after it.
+     - major
+     - The reference leg has a gate filter of its own; the count and calres windows open 1 us
+       after the ramp, and the port table says that hit is valid from then.
+     - settle bench (settle_after_bias_ramp, 1 us or less)
+   * - B5
+     - Clock edges of the 32 inverters put spikes of about one A1 on shaped minus thr, and vss had
+       no package impedance in the benches.
+     - major
+     - vss behind 0.5 Ohm and 1 nH in every bench; the decoupling block medlar_decap (about
+       215 pF) in the channel; four count events placed on clock edges.
+     - edges bench (edge_excursion, 0.1 A1 or less; 0.78 A1 without the decoupling at tt),
+       count bench
+   * - B6
+     - The sensor bias assumed the anode at 0.4 V, so every bench ran at 6.1 V of excess bias and
+       A1 read about 1.7% high.
+     - minor
+     - The bias supply assumes the 0.30 V that the input stage holds.
+     - No row fails without it; it moves every A1 and so every figure taken against A1.
+   * - B7
+     - The noise at the comparator input (shaped minus thr) was not printed, only the noise at
+       shaped.
+     - minor
+     - The pulse bench prints the .noise estimate of v(shaped, thr) and its ratio to A1.
+     - snr_comparator_input, 20 or more
+   * - B8
+     - The dac bench read v(thr) without checking the operating point, and judged one edge of
+       the settling band against a value 180 ns after the step.
+     - minor
+     - Every code's operating point must exist and put thr inside the string, and both edges of
+       the band are judged against a final value taken 1.2 us after the step.
+     - dac bench (dac_settle)
+   * - B9
+     - Stale views: the count plot predated the replica change, matplotlib was not listed, and the
+       RTL comments spoke of a removed reservoir.
+     - minor
+     - The plot is redrawn by ``make plots``, matplotlib is in requirements.txt, and the comments
+       are mended.
+     - ``.ci/run`` installs requirements.txt; ``make plots``
+   * - B10
+     - The baseline moves with count rate, and no bench held a steady rate.
+     - minor
+     - The rate bench fires one photoelectron every 500 ns for 5 us and prints the shift between
+       pulses for the model.
+     - rate bench (stretch row rate_shift, printed at every corner)
+
+Review of the changes
+---------------------
+
+The four changes above and those made for the review of the built channel were reviewed by a
+reviewer who had no part in them and had the specification, the plan, the list of changes and
+the sources, but not the notes. The reviewer ran the benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold and 1.62 V, XMrefdiode's 1.35 V of Vsg left XMrefleg in triode, so ref and the
+       replica followed vdd: at a fixed code shaped minus thr moved from 21.5 to 17.1 mV between
+       1.62 and 1.71 V, and the startup bench set codes 29 and 27 at those supplies (0.13 A1).
+     - major
+     - XMrefdiode, XMref and XMreplica three times wider; the replica's pull-up retrimmed to
+       14 R_T units.
+     - supplydc bench (supply_spread, 0.1 A1 or less: 0.137 at ss_cold without the fix)
+   * - R2
+     - At the crossing of ss transistors with low resistors, 1.62 V and -20 C, the DAC's taps sit
+       near 0.9 V, where neither switch of a transmission gate conducts: an 8-code step settles in
+       385 ns against 60 ns, and calibration lands 2 codes (11% of A1) too near the baseline.
+     - major
+     - None yet. Wider lvt switches met the settling at the crossing but missed it at ss_cold
+       (design notes).
+     - crossings run (dac_settle at ss_lowrc_cold); open in ``signoff/pending``
+   * - R3
+     - The threshold drifts with temperature after calibration: at tt and a fixed code shaped
+       minus thr moves by 0.15 mV/C (0.48% of A1 per degree), because the replica and the baseline
+       have different temperature coefficients. Warming from 25 to 37 C moves the threshold by
+       about 6% of A1.
+     - major
+     - None yet. The replica would have to copy the baseline's whole DC path (rt through R1 and R2
+       as well as ref), or the host recalibrates after a temperature change.
+     - no row yet; open in ``signoff/pending``
+   * - R4
+     - The decoupling block's comment claimed that its channel resistance damps the package
+       resonance, but the kit's model leaves that resistance out.
+     - minor
+     - The comment says so.
+     - edges bench (the row holds with 0.83 Ohm added in series, 0.034 A1 at ff_hot)
+   * - R5
+     - CPU time: every bench that calibrates spends 8 us of mixed-signal transient before its
+       measurement, and the logic and the kit cells set the cost.
+     - minor
+     - Quiet spans run with larger steps where the benches allow; the long records are make
+       targets.
+     - CI log run time
+   * - R6
+     - The calres bench's noise shunt drew 3 uA from the anode (the same fault as B1, found
+       independently).
+     - serious
+     - As B1.
+     - calres bench
