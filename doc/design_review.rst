@@ -171,7 +171,7 @@ the netlist values or a run. The last column names the run or row that would fai
        moved the threshold depth by about 0.07 A1.
      - major
      - The replica's pull-up and current retrimmed to the baseline's supply coupling, and the
-       reference leg kept out of triode at ss_cold (R1 below).
+       reference leg kept out of triode at ss_cold (C1 below).
      - supply bench (supply_move_up, supply_move_back), supplydc bench (supply_spread); the
        slowramp bench calibrates behind a 1 ms supply ramp
    * - B4
@@ -238,7 +238,7 @@ the sources, but not the notes. The reviewer ran the benches on the schematic.
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - C1
      - At ss_cold and 1.62 V, XMrefdiode's 1.35 V of Vsg left XMrefleg in triode, so ref and the
        replica followed vdd: at a fixed code shaped minus thr moved from 21.5 to 17.1 mV between
        1.62 and 1.71 V, and the startup bench set codes 29 and 27 at those supplies (0.13 A1).
@@ -246,7 +246,7 @@ the sources, but not the notes. The reviewer ran the benches on the schematic.
      - XMrefdiode, XMref and XMreplica three times wider; the replica's pull-up retrimmed to
        14 R_T units.
      - supplydc bench (supply_spread, 0.1 A1 or less: 0.137 at ss_cold without the fix)
-   * - R2
+   * - C2
      - At the crossing of ss transistors with low resistors, 1.62 V and -20 C, the DAC's taps sit
        near 0.9 V, where neither switch of a transmission gate conducts: an 8-code step settles in
        385 ns against 60 ns, and calibration lands 2 codes (11% of A1) too near the baseline.
@@ -254,7 +254,7 @@ the sources, but not the notes. The reviewer ran the benches on the schematic.
      - None yet. Wider lvt switches met the settling at the crossing but missed it at ss_cold
        (design notes).
      - crossings run (dac_settle at ss_lowrc_cold); open in ``signoff/pending``
-   * - R3
+   * - C3
      - The threshold drifts with temperature after calibration: at tt and a fixed code shaped
        minus thr moves by 0.15 mV/C (0.48% of A1 per degree), because the replica and the baseline
        have different temperature coefficients. Warming from 25 to 37 C moves the threshold by
@@ -263,20 +263,20 @@ the sources, but not the notes. The reviewer ran the benches on the schematic.
      - None yet. The replica would have to copy the baseline's whole DC path (rt through R1 and R2
        as well as ref), or the host recalibrates after a temperature change.
      - no row yet; open in ``signoff/pending``
-   * - R4
+   * - C4
      - The decoupling block's comment claimed that its channel resistance damps the package
        resonance, but the kit's model leaves that resistance out.
      - minor
      - The comment says so.
      - edges bench (the row holds with 0.83 Ohm added in series, 0.034 A1 at ff_hot)
-   * - R5
+   * - C5
      - CPU time: every bench that calibrates spends 8 us of mixed-signal transient before its
        measurement, and the logic and the kit cells set the cost.
      - minor
      - Quiet spans run with larger steps where the benches allow; the long records are make
        targets.
      - CI log run time
-   * - R6
+   * - C6
      - The calres bench's noise shunt drew 3 uA from the anode (the same fault as B1, found
        independently).
      - serious
