@@ -4,17 +4,18 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 .include ../cells/medlar_channel.spice
 .include fixture.spice
 .include host.spice
+.include calres_noise.spice
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle=255
-* code_typical is the code that calibration sets on the typical sample with no mismatch; the
-* uncalibrated error is taken at that code.
-.param code_typical=35
-* inoise was scaled from 0.5 uA by 0.51 mV over 3.9 mV, a reading that turned out to be baseline
-* drift after the sensor bias ramp, so its match to the .noise estimate is not yet confirmed.
-.param inoise=0.066u
+* code_typical is the code that calibration sets at tt with no mismatch; the uncalibrated error
+* is taken at that code.
+.param code_typical=29
+* inoise gives 0.51 mV rms at shaped, the pulse bench's .noise estimate at tt, with the points
+* of benches/noise.py (1.05 mV for 1 uA, in 250 ns spans of a run without the logic).
+.param inoise=0.48u
 * idc_start brings shaped about 0.3 A1 below its baseline through the DC transimpedance of about
 * 0.93 kOhm, slowly, because the pole-zero network passes a fast step at four times that gain.
-* The ramp then crosses the target at about 4 mV/us.
-.param idc_start=10u idc_stop=24u
+* The ramp then crosses the target at about 8 mV/us, and the run stops at the trip.
+.param idc_start=10u idc_stop=35.5u
 * Gear integration: with the trapezoidal rule, mismatch sample 15 stopped at 13.06 us with
 * "timestep too small" on the clock source's branch (CI run of 2026-12-23); gear runs it through.
 .option method=gear
@@ -24,32 +25,63 @@ Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
-* SENSOR EVENT AND INPUT RAMP
+.include logic_load.spice
+
+* SENSOR EVENT, INPUT RAMP AND NOISE
+* The noise is a current source with no DC path, so the anode carries the same load in every
+* window. It is zero from 12.5 to 13.0 us, around the A1 event.
 Vphoton photon 0 pwl(0 0 12.7u 0 12.70005u 1 12.7002u 1 12.70025u 0)
 xcell anode cathode photon sipm_cell
 Iramp 0 anode pwl(0 0 13.0u 0 13.8u {idc_start} 16.8u {idc_stop})
-* The noise is gated off around the photoelectron event, whose peak would otherwise take the
-* noise's own extremes into A1.
-Inoise 0 noise_node dc 0 trrandom(2 2n 0 {inoise} 0)
-Rnoise noise_node 0 100k
-Vnoise_gate noise_gate 0 pwl(0 1 12.5u 1 12.51u 0 13.0u 0 13.01u 1)
-Snoise noise_node anode noise_gate 0 noise_switch
-.model noise_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+xnoise anode calres_noise inoise={inoise}
+Btrip trip 0 v=(time>13.8u)*v(hit)
 
 .csparam supply={vdd} typical={code_typical}
 .control
 set num_threads=1
+save v(hit) v(trip) v(cal_done) v(xchannel.shaped) v(xchannel.i_dac) v(xchannel.i_dac_sink)
++ v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
+stop when v(trip) > 1.2
 tran 0.1n 16.8u 0 2n
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1
 meas tran string_top avg v(xchannel.i_dac) from=12.3u to=12.6u
 meas tran string_bottom avg v(xchannel.i_dac_sink) from=12.3u to=12.6u
-meas tran baseline avg v(xchannel.shaped) from=12.55u to=12.69u
-meas tran bottom min v(xchannel.shaped) from=12.7u to=13.0u
 meas tran t_trip when v(hit)=$&half rise=1 from=13.8u
-meas tran hit_before find v(hit) at=13.8u
+meas tran hit_quiet max v(hit) from=12.0u to=12.68u
+meas tran hit_before max v(hit) from=13.0u to=13.8u
+if hit_quiet gt hit_before
+  let hit_before = hit_quiet
+end
 let cal_done_us = t_cal_done*1e6
+
+* BASELINE, ITS SLOPE AND A1
+* The baseline is taken in the noise-free span before the event. Two noisy spans before it
+* must agree with it, or the baseline is still moving and the run gives no figure.
+meas tran baseline avg v(xchannel.shaped) from=12.55u to=12.69u
+meas tran baseline_first avg v(xchannel.shaped) from=12.0u to=12.25u
+meas tran baseline_second avg v(xchannel.shaped) from=12.25u to=12.5u
+meas tran bottom min v(xchannel.shaped) from=12.7u to=13.0u
 let a1_mv = (baseline - bottom)*1e3
+let drift_first = abs(baseline_first - baseline)*1e3
+let drift_second = abs(baseline_second - baseline)*1e3
+let drift_pct = 100*drift_first/a1_mv
+if drift_second gt drift_first
+  let drift_pct = 100*drift_second/a1_mv
+end
+
+* NOISE
+* rms about the mean of each 250 ns span, so that no drift is counted as noise
+let mean_square = 0
+foreach span 12.0 12.25
+  let from = $span*1e-6
+  let to = from + 250n
+  meas tran span_mean avg v(xchannel.shaped) from=$&from to=$&to
+  let deviation = v(xchannel.shaped) - span_mean
+  meas tran span_rms rms deviation from=$&from to=$&to
+  let mean_square = mean_square + span_rms^2/2
+end
+let noise_mv = sqrt(mean_square)*1e3
 
 * threshold code from the buffers that drive the DAC
 let code = 0
@@ -67,21 +99,32 @@ let depth_mv = (baseline - shaped_at_trip)*1e3
 let error_mv = depth_mv - 0.5*a1_mv
 let residual_pct = 100*abs(error_mv)/a1_mv
 
-let deviation = v(xchannel.shaped) - baseline
-meas tran quiet_rms rms deviation from=12.1u to=12.49u
-let noise_mv = quiet_rms*1e3
-
 * the same threshold moved to the typical code, by the DAC's own step in this sample
 let lsb_mv = (string_top - string_bottom)*1e3/63
 let uncal_error_mv = error_mv - (typical - code)*lsb_mv
 let uncal_pct = 100*abs(uncal_error_mv)/a1_mv
-print cal_done_us a1_mv noise_mv code depth_mv lsb_mv uncal_pct
+print cal_done_us a1_mv noise_mv drift_pct code depth_mv lsb_mv
 
-* a trip before the ramp reaches its slow part leaves no figure
+* A trip before the ramp reaches its slow part, a moving baseline, or noise more than a quarter
+* away from the .noise estimate leaves no figure.
+let void = 0
 if hit_before gt half
+  echo "calres: hit before the slow ramp"
+  let void = 1
+end
+if drift_pct gt 2
+  echo "calres: baseline still moving"
+  let void = 1
+end
+if abs(noise_mv - 0.51) gt 0.13
+  echo "calres: noise off its estimate"
+  let void = 1
+end
+if void
   echo "residual_pct = failed"
+  echo "uncal_pct = failed"
 else
-  print residual_pct
+  print residual_pct uncal_pct
 end
 .endc
 .end
