@@ -225,3 +225,75 @@ Baseline under a steady count rate
 - For the model: at a steady rate R the threshold sees no shift between pulses up to at least
   2 million photoelectrons a second. Pile-up at random arrivals adds the tails of earlier pulses,
   and the mean output moves by about 1.4 mV (0.047 A1) per million photoelectrons a second.
+
+Sensor bias ramp kicked the shared sink gate
+--------------------------------------------
+
+- Seen in the settle bench at tt (``signoff sim signoff/medlar.toml settle --corner tt``, run by
+  hand with the inner nodes written out, schematic): rt falls by 0.69 V during the 7 V sensor
+  bias ramp and comes back at its end. sinkgate rose by 2 mV at the end of the ramp, the replica
+  and thr by 6 mV, and shaped by only 2.3 mV, so shaped minus thr moved by 3.9 mV (0.11 A1) and
+  took 0.49 us to come within 0.05 A1 of its final value.
+- Cause: XMsink's overlap capacitance couples rt's swing onto sinkgate (about 20 fF against
+  5 pF), and the same gate set the reference leg. The reference leg moves the replica through
+  the pfet mirror three times as much as a sinkgate step moves the baseline, where the sink
+  and the reference partly cancel.
+- Fix: the reference leg has a 50 kOhm, 4 pF gate filter of its own from the sink diode. The
+  replica then moves by 1.4 mV, since the diode node still carries about a third of the kick.
+  A cascode on XMsink, with its gate on the sink diode, was tried first: it halved the kick on
+  sinkgate but left XMsink at 0.13 V of Vds at tt and raised rt's supply coupling (next note),
+  so it was dropped.
+- The settle bench (fixed code, no logic) now gives 0.20 to 0.43 us over the five corners,
+  held by the project row settle_after_bias_ramp at 1 us.
+
+Threshold depth moved with the supply
+-------------------------------------
+
+- Seen in operating points of the analog blocks at a fixed code, vdd stepped from 1.62 to
+  1.98 V (schematic): shaped moved by 64 to 93 mV over the corners and thr by 62 to 94 mV, so the
+  threshold depth changed by +2.4 mV at tt, -0.7 mV at ss_cold, +4.8 mV at ss_hot, +1.2 mV at
+  ff_cold and +1.7 mV at ff_hot, up to 0.15 A1.
+- Cause: shaped takes 0.22 of rt, and rt follows vdd more than the reference does, through
+  XMout's channel-length modulation at low Vsd (0.32 V at ss_hot and 1.62 V). The replica
+  copies the reference only.
+- Fix: the sink degeneration is 12 kOhm a unit, which holds rt about 120 mV lower (about 95 uA
+  of sink) and gives XMout that much more Vsd, and the replica has a 125 kOhm pull-up with a 3 %
+  narrower pfet, which matches its supply coupling to the baseline's on average and puts it
+  about 9 mV under the baseline at tt. At a fixed code the depth then moves by -0.1, -2.8, +2.2,
+  -1.1 and -0.8 mV. The spread between ss_cold and ss_hot (about 5 mV) did not change with the
+  pull-up or the replica's level; it comes from the reference's own supply coupling, which
+  falls from 0.26 to 0.22 V/V between -20 and 85 C at ss while rt's does not.
+- The supply bench calibrates at 1.62 V with noise and the logic load, moves vdd to 1.98 V and
+  back, and takes the calres figure at each level. Results are in the table of the last note.
+
+Threshold margin
+----------------
+
+- The review of the built channel found the margin one-sided: the trip lies between codes
+  T - 1 and T, so code T - 8 put the threshold 7 to 8 LSB below it.
+- Fix: the logic subtracts 9 codes, 8 to 9 LSB and 8.5 on average, which is half of A1 at A1/LSB
+  of 17.
+- A1/LSB after the shaper changes, with A1 taken while the comparator does not switch (code 63
+  and 0 in the analog blocks, schematic): 16.9 at tt, 16.1 at ss_cold, 16.2 at ss_hot, 17.5 at
+  ff_cold and 17.9 at ff_hot, against 15.2 to 18.5 in the review. The lower sink degeneration made A1
+  follow the resistor corner more closely. The DAC current is still a fixed copy of ibias, so
+  the remaining +-5 % of A1/LSB is not tracked, and at ss, where A1/LSB is 16.1, 8.5 codes are
+  0.53 A1. A current that follows A1 needs a voltage that stays put over process and
+  temperature, and a Vgs over a resistor moves with temperature far more than A1 does.
+
+Calres bench loaded the anode in some windows only
+--------------------------------------------------
+
+- Found in the review of the built channel: the 100 kOhm shunt behind the noise switch drew
+  3 uA from the 0.30 V anode during calibration and the trip ramp but not in the baseline
+  window, 2.8 mV at shaped. The drift and the "quiet rms" of attempt 3 were that step.
+- Fix: the noise is a seeded PWL current (``benches/noise.py``, 4 ns points, zero around the A1
+  event) with no DC path, scaled to 0.51 mV at shaped (1.05 mV for 1 uA in a run of the analog
+  blocks). The bench checks it as the rms about the mean of two 250 ns spans before the event,
+  and a baseline in those spans more than 2 % of A1 from the noise-free baseline voids the
+  figure, as does noise a quarter away from its estimate. The count bench's 32 switching
+  inverters are included.
+- The slow ramp runs at about 8 mV/us and the run stops at the trip, which takes the run to
+  about 14.5 us. A run of 4 us cost the same 180 s with a 10 ns step limit as with 2 ns,
+  because the steps are set by the clock edges and the noise points, and about two thirds of
+  the time goes into loading the devices, most of them the DAC's 252 switches.
