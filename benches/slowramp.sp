@@ -39,14 +39,15 @@ Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
-* The steps are limited to 20 ns, against 2 ns in the other benches, because the ramp holds
-* 1 ms with nothing but slow bias movement. Every clock edge is a breakpoint and is resolved.
+* The steps are limited to 100 ns, against 2 ns in the other benches, because the ramp holds
+* 1 ms with nothing but slow bias movement. Every clock edge is a breakpoint and is resolved,
+* and a 20 ns limit gave the same code and calibration time at tt.
 .csparam supply={min(1.62,vdd)} trelease={trel}
 .control
 set num_threads=1
 save v(cal_done) v(cal_fault) v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 let stop = trelease + 12u
-tran 1n $&stop 0 20n
+tran 1n $&stop 0 100n
 let half = supply/2
 let at_end = trelease + 11.5u
 meas tran t_cal_done when v(cal_done)=$&half rise=1
