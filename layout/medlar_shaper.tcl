@@ -383,31 +383,36 @@ foreach y [list [expr {$cap_y - 7.0}] [expr {$cap_y + 7.0}]] {
 stub band1 vss $cx1 [expr {$cy2 - 0.5}] 0.23
 
 # ROW A: R_T, REFERENCE AND REPLICA RESISTORS, RUP AND RREPLICA_UP
-# Order: dummy, eight U U' pairs, Rreplica_a Rrefa Rt Rrefb Rreplica_b, U and U' alternating
-# from U to U, dummy. U are the 16 units of XRup and U' the 15 of XRreplica_up, so both
-# pull-ups share one centroid.
-lassign [res_array rt [repeat 38 72.58] $grid_a $row_a] rt_x1 rt_y1 rt_x2 rt_y2
+# Order: dummy, U and U' alternating from U to U, Rreplica_a Rrefa Rt Rrefb Rreplica_b, the
+# mirror image, dummy. U are the 16 units of XRup and U' the 14 of XRreplica_up, each placed
+# in mirror pairs about Rt, so both pull-ups share its centroid.
+lassign [res_array rt [repeat 37 72.58] $grid_a $row_a] rt_x1 rt_y1 rt_x2 rt_y2
 dummy rt 0
-dummy rt 37
+dummy rt 36
 ring_stub rt band1 vss bottom
 set up {}
 set replica_up {}
-for {set k 1} {$k <= 15} {incr k 2} { lappend up $k; lappend replica_up [expr {$k + 1}] }
-for {set k 22} {$k <= 36} {incr k 2} { lappend up $k }
-for {set k 23} {$k <= 35} {incr k 2} { lappend replica_up $k }
-set row_n [band band2 [expr {$rt_y2 + 1.5}] {vss rt replica sinksource refsource sinkdiode}]
+for {set k 1} {$k <= 15} {incr k 2} { lappend up $k }
+for {set k 2} {$k <= 14} {incr k 2} { lappend replica_up $k }
+for {set k 22} {$k <= 34} {incr k 2} { lappend replica_up $k }
+for {set k 21} {$k <= 35} {incr k 2} { lappend up $k }
+set row_n [band band2 [expr {$rt_y2 + 1.5}] {vss rt sinksource refsource sinkdiode}]
 pad rt 1 bottom band1 vdd
-pad rt 36 [chain rt $up bottom [repeat 15 0]] band1 ref
+pad rt 35 [chain rt $up bottom [repeat 15 0]] band1 ref
+# The jump of XRreplica_up across the middle lands on the top side, over the middle links,
+# so it takes a third level.
+set levels [repeat 13 1]
+lset levels 6 2
 pad rt 2 bottom band1 vdd
-pad rt 35 [chain rt $replica_up bottom [repeat 14 1]] band2 replica
-pad rt 18 bottom band1 ref
-link rt 18 20 top 0
-pad rt 20 bottom band1 vss
-pad rt 17 bottom band1 replica
-link rt 17 21 top 1
-pad rt 21 bottom band1 vss
+pad rt 34 [chain rt $replica_up bottom $levels] band1 replica
+pad rt 17 bottom band1 ref
+link rt 17 19 top 0
 pad rt 19 bottom band1 vss
-pad rt 19 top band2 rt
+pad rt 16 bottom band1 replica
+link rt 16 20 top 1
+pad rt 20 bottom band1 vss
+pad rt 18 bottom band1 vss
+pad rt 18 top band2 rt
 
 # MOS ROW HELPERS
 # Tracks over a row of units: via1 where a column meets a track of its net.
@@ -517,36 +522,47 @@ finish_row $y_n {sinkgate refgate} 0.4
 stub band2 vss $nx1 [expr {$ny1 + 0.3}] 0.23
 
 # ROW Q: REFERENCE DIODE, REFERENCE AND REPLICA SOURCES
-# XMref and XMreplica as two units each about XMrefdiode. The narrower units are raised so
-# that every gate contact lies on one bar.
-set ref_unit [mos_unit sky130_fd_pr__pfet_01v8 w 6.25 l 2 nf 4]
-set units(ref) $ref_unit
-set units(replica) [mos_unit sky130_fd_pr__pfet_01v8 w 6.0625 l 2 nf 4]
-set units(refdiode) [mos_unit sky130_fd_pr__pfet_01v8 w 6 l 2 nf 4]
-set units(dummy) $ref_unit
+# XMref and XMreplica as two twelve-finger units each about XMrefdiode, with four-finger
+# dummies. The narrower units are raised so that every gate contact lies on one bar.
+set units(ref) [mos_unit sky130_fd_pr__pfet_01v8 w 6.25 l 2 nf 12]
+set units(replica) [mos_unit sky130_fd_pr__pfet_01v8 w 6.04 l 2 nf 12]
+set units(refdiode) [mos_unit sky130_fd_pr__pfet_01v8 w 6 l 2 nf 12]
+set units(dummy) [mos_unit sky130_fd_pr__pfet_01v8 w 6.25 l 2 nf 4]
 set ref_legs {dummy ref replica refdiode replica ref dummy}
 set y_q [expr {$ny2 + 1.8 + 1.2 + 3.125}]
 set q_xs {}
-for {set k 0} {$k < 7} {incr k} { lappend q_xs [expr {$left_edge + 6.0 + 10.2 * $k}] }
+set x [expr {$left_edge + 6.0}]
+set previous 0
+foreach leg $ref_legs {
+    set reach [lindex [dict get $units($leg) columns] end]
+    if {[llength $q_xs]} { set x [expr {$x + $previous + $reach + 1.04}] }
+    lappend q_xs $x
+    set previous $reach
+}
+set q_left [expr {[lindex $q_xs 0] - [lindex [dict get $units(dummy) columns] end] - 1.32}]
+set q_right [expr {[lindex $q_xs end] + [lindex [dict get $units(dummy) columns] end] + 1.32}]
 row_tracks {vdd {-2.3} ref {-0.9} replica {0.5} refdiode {1.9}}
-lassign [well_ring [expr {([lindex $q_xs 0] + [lindex $q_xs end]) / 2.0}] [expr {$y_q + 0.5}] \
-    [expr {[lindex $q_xs end] - [lindex $q_xs 0] + 11.8}] 9.8 $y_q] qx1 qx2 qy1 qy2
+lassign [well_ring [expr {($q_left + $q_right) / 2.0}] [expr {$y_q + 0.5}] \
+    [expr {$q_right - $q_left}] 9.8 $y_q] qx1 qx2 qy1 qy2
 foreach x $q_xs leg $ref_legs {
     set unit $units($leg)
-    set y [expr {$y_q + [dict get $ref_unit gy1] - [dict get $unit gy1]}]
+    set y [expr {$y_q + [dict get $units(ref) gy1] - [dict get $unit gy1]}]
     place [dict get $unit cell] $x $y
     if {$leg eq "dummy"} {
         dummy_unit $unit $x $y [expr {$x < [lindex $q_xs 1] ? $qx1 : $qx2}]
         continue
     }
-    if {$leg eq "refdiode"} {
-        bridge $unit $x $y 1
-        bridge $unit $x $y 3
+    set count [llength [dict get $unit columns]]
+    for {set c 0} {$c < $count} {incr c} {
+        if {$c % 2 == 0} {
+            over $unit $x $y_q $c vdd
+        } else {
+            over $unit $x $y_q $c $leg
+            if {$leg eq "refdiode"} { bridge $unit $x $y $c }
+        }
     }
-    foreach c {0 2 4} { over $unit $x $y_q $c vdd }
-    foreach c {1 3} { over $unit $x $y_q $c $leg }
 }
-gate_bar $ref_unit [lrange $q_xs 1 5] $y_q
+gate_bar $units(ref) [lrange $q_xs 1 5] $y_q
 finish_row $y_q {vdd ref replica refdiode}
 
 # ROW P: INPUT MIRROR
