@@ -386,8 +386,8 @@ Extracted shaper amplitude below the schematic's
 Shaper layout
 -------------
 
-The shaper is drawn in Magic from the kit's device generators and is 203.0 um by 292.5 um
-(59,382 um²). From the bottom up it holds the degeneration strips with R1 and R2, the R_T array,
+The shaper is drawn in Magic from the kit's device generators and is 203.0 um by 291.5 um
+(59,179 um²). From the bottom up it holds the degeneration strips with R1 and R2, the R_T array,
 the sink row, the reference pfets and, at the top, the input mirror. A column on the right of the
 bottom row holds C1, the two gate filters and the four MOS gate capacitors. Every net that leaves
 its row has a metal 3 trunk on the left edge, and metal 2 tracks join the rows to the trunks.
@@ -398,20 +398,21 @@ its row has a metal 3 trunk on the left edge, and metal 2 tracks join the rows t
 - Sink row: one two-finger unit for each 10 uA (XMsink 8, XMrefleg 3, XMsinkd 1), in the order
   R S S S S D R S S S S R with a dummy at each end. The degeneration strips below follow the same
   order, 130.59 um for the diode and the reference leg and 105 um for the sink.
-- Reference pfets: XMref and XMreplica as two four-finger units each about XMrefdiode, with a
-  dummy at each end. The narrower units are raised so that every gate contact lies on one bar.
-- R_T array: 38 strips of 72.58 um. Rreplica_a, Rrefa, Rt, Rrefb and Rreplica_b sit in the middle,
-  and the 16 units of XRup and the 15 of XRreplica_up alternate on both sides of them, so both
-  pull-ups share one centroid.
+- Reference pfets: XMref and XMreplica as two twelve-finger units each about XMrefdiode, which
+  is one twelve-finger unit, with a four-finger dummy at each end. The narrower units are
+  raised so that every gate contact lies on one bar.
+- R_T array: 37 strips of 72.58 um. Rreplica_a, Rrefa, Rt, Rrefb and Rreplica_b sit in the middle,
+  and the 16 units of XRup and the 14 of XRreplica_up alternate on both sides of them. Every unit
+  has its mirror image about Rt in the same pull-up, so both pull-ups are centred on Rt.
 - R1 (five 127.96 um strips), R2 (two 90.17 um strips) and the two gate filters (six 71.99 um
   strips each) have arrays of their own. Every strip is 2.85 um wide and vertical, and every
   array has a dummy at each end and a substrate ring.
-- The schematic states each long resistor as the units drawn. XRreplica_up uses 15 of XRup's
-  units, 0.6% above the single 1100 um strip that it replaces.
+- The schematic states each long resistor as the units drawn. XRreplica_up uses 14 of XRup's
+  units (1016 um).
 - MOS gate capacitors and C1 are drawn as the schematic gives them, each capacitor in its own
   substrate ring to keep every diffusion near a tap.
 
-The figures below come from ``signoff run signoff/medlar_shaper.toml`` on 2026-12-23 (2 min 1 s
+The figures below come from ``signoff run signoff/medlar_shaper.toml`` on 2026-12-23 (2 min 9 s
 on one core), on the extracted shaper.
 
 .. list-table::
@@ -424,11 +425,11 @@ on one core), on the extracted shaper.
    * - LVS (netgen)
      - match
    * - Wiring capacitance
-     - 2080 fF
+     - 2270 fF
    * - one_pe_snr at tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - 60.6, 68.6, 62.8, 57.4, 53.9
+     - 60.2, 66.4, 61.7, 58.2, 53.7
    * - A1 at tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - 27.6, 28.4, 29.4, 24.6, 26.3 mV
+     - 27.6, 28.4, 29.5, 25.0, 26.3 mV
 
 With the extracted shaper and the extracted input stage in the channel, and the other blocks as
 schematics, ``signoff sim signoff/medlar.toml BENCH --corner tt`` gave:
