@@ -440,17 +440,17 @@ schematics, ``signoff sim signoff/medlar.toml BENCH --corner tt`` gave:
    * - Bench
      - Result at tt
    * - pulse
-     - A1 = 27.8 mV, noise 0.453 mV, snr_1pe 61.4, snr_thr 57.2
+     - A1 = 27.8 mV, noise 0.456 mV, snr_1pe 61.0, snr_thr 56.8
    * - linearity
      - 1.12% of full scale, standing current 453 uA
    * - loop
      - input_loop_pm 60.7 deg, pm_pad5p 71.9 deg, pm_low_current 60.7 deg
    * - settle
-     - 0.65 us
+     - 0.60 us
    * - pair
      - 2 pulses from the two events, none unmatched
    * - count
-     - 16 pulses from 16 events, none unmatched
+     - 16 pulses from 16 events, none unmatched (run on the earlier layout with 15 units)
 
 The picture ``doc/medlar_shaper_layout.png`` is made by ``doc/layout_png.py`` from the GDS that
 ``make layout`` writes.
