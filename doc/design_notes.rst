@@ -450,7 +450,7 @@ schematics, ``signoff sim signoff/medlar.toml BENCH --corner tt`` gave:
    * - pair
      - 2 pulses from the two events, none unmatched
    * - count
-     - 16 pulses from 16 events, none unmatched (run on the earlier layout with 15 units)
+     - 16 pulses from 16 events, none unmatched
 
 The picture ``doc/medlar_shaper_layout.png`` is made by ``doc/layout_png.py`` from the GDS that
 ``make layout`` writes.
