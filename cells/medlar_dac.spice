@@ -3,7 +3,7 @@
 * STRING SCALING
 * A w=2.85 res_high_po is 115 ohm of head plus 114 ohm per um of (l + 0.247) at tt.
 * Re-scale the step with l_unit.
-.param l_unit = 1.96     $ 366 ohm, at 5 uA one code is 1.83 mV = A1/17 with A1 of 31 mV at tt
+.param l_unit = 1.6      $ 325 ohm, at 5 uA one code is 1.63 mV = A1/17 with the extracted A1 of 27.8 mV at tt
 
 * STRING
 * i_dac feeds tap 63 and i_dac_sink draws the same current from tap 0. Tap 32 is the shaper's
