@@ -80,7 +80,8 @@ of the plan (cases S1 to S3) came after the first circuits existed.
      - major
      - The port table requires rst_n to stay low until vdd is in range, and every bench releases
        reset where cal_us starts.
-     - startup bench at every corner; the slow-ramp run is not built yet (listed in signoff/pending)
+     - startup bench at every corner; slowramp bench (1 ms supply ramp, slow_ramp_cal_time and
+       slow_ramp_window at every corner)
    * - S2
      - The loop was shown stable into the sensor, which looks like 1 kOhm above 3 MHz, but not with
        pad, ESD and wiring capacitance at the anode or at M1's reduced current during a large event.
