@@ -29,12 +29,13 @@ Cfault cal_fault vss 1p
 
 * SENSOR EVENT, INPUT RAMP AND NOISE
 * The noise is a current source with no DC path, so the anode carries the same load in every
-* window. It is zero from 12.5 to 13.0 us, around the A1 event.
-Vphoton photon 0 pwl(0 0 12.7u 0 12.70005u 1 12.7002u 1 12.70025u 0)
+* window. It is zero from 13.0 to 13.5 us, around the A1 event. The windows open 1 us after the
+* sensor bias ramp, once shaped minus thr has settled (settle bench).
+Vphoton photon 0 pwl(0 0 13.2u 0 13.20005u 1 13.2002u 1 13.20025u 0)
 xcell anode cathode photon sipm_cell
-Iramp 0 anode pwl(0 0 13.0u 0 13.8u {idc_start} 16.8u {idc_stop})
+Iramp 0 anode pwl(0 0 13.5u 0 14.3u {idc_start} 17.3u {idc_stop})
 xnoise anode calres_noise inoise={inoise}
-Btrip trip 0 v=(time>13.8u)*v(hit)
+Btrip trip 0 v=(time>14.3u)*v(hit)
 
 .csparam supply={vdd} typical={code_typical}
 .control
@@ -42,14 +43,14 @@ set num_threads=1
 save v(hit) v(trip) v(cal_done) v(xchannel.shaped) v(xchannel.i_dac) v(xchannel.i_dac_sink)
 + v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 stop when v(trip) > 1.2
-tran 0.1n 16.8u 0 2n
+tran 0.1n 17.3u 0 2n
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1
-meas tran string_top avg v(xchannel.i_dac) from=12.3u to=12.6u
-meas tran string_bottom avg v(xchannel.i_dac_sink) from=12.3u to=12.6u
-meas tran t_trip when v(hit)=$&half rise=1 from=13.8u
-meas tran hit_quiet max v(hit) from=12.0u to=12.68u
-meas tran hit_before max v(hit) from=13.0u to=13.8u
+meas tran string_top avg v(xchannel.i_dac) from=12.8u to=13.1u
+meas tran string_bottom avg v(xchannel.i_dac_sink) from=12.8u to=13.1u
+meas tran t_trip when v(hit)=$&half rise=1 from=14.3u
+meas tran hit_quiet max v(hit) from=12.5u to=13.18u
+meas tran hit_before max v(hit) from=13.5u to=14.3u
 if hit_quiet gt hit_before
   let hit_before = hit_quiet
 end
@@ -58,10 +59,10 @@ let cal_done_us = t_cal_done*1e6
 * BASELINE, ITS SLOPE AND A1
 * The baseline is taken in the noise-free span before the event. Two noisy spans before it
 * must agree with it, or the baseline is still moving and the run gives no figure.
-meas tran baseline avg v(xchannel.shaped) from=12.55u to=12.69u
-meas tran baseline_first avg v(xchannel.shaped) from=12.0u to=12.25u
-meas tran baseline_second avg v(xchannel.shaped) from=12.25u to=12.5u
-meas tran bottom min v(xchannel.shaped) from=12.7u to=13.0u
+meas tran baseline avg v(xchannel.shaped) from=13.05u to=13.19u
+meas tran baseline_first avg v(xchannel.shaped) from=12.5u to=12.75u
+meas tran baseline_second avg v(xchannel.shaped) from=12.75u to=13u
+meas tran bottom min v(xchannel.shaped) from=13.2u to=13.5u
 let a1_mv = (baseline - bottom)*1e3
 let drift_first = abs(baseline_first - baseline)*1e3
 let drift_second = abs(baseline_second - baseline)*1e3
@@ -73,7 +74,7 @@ end
 * NOISE
 * rms about the mean of each 250 ns span, so that no drift is counted as noise
 let mean_square = 0
-foreach span 12.0 12.25
+foreach span 12.5 12.75
   let from = $span*1e-6
   let to = from + 250n
   meas tran span_mean avg v(xchannel.shaped) from=$&from to=$&to
@@ -87,7 +88,7 @@ let noise_mv = sqrt(mean_square)*1e3
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
-  meas tran level_$bit find v(xchannel.d$bit) at=12.5u
+  meas tran level_$bit find v(xchannel.d$bit) at=13u
   let code = code + weight*(level_$bit gt supply/2)
   let weight = 2*weight
 end

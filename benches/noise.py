@@ -12,7 +12,7 @@ STEP_NS = 4.0
 
 # Each bench: stop time and the spans in which the noise is held at zero (the A1 events).
 BENCHES = {
-    "calres": {"stop_ns": 16800.0, "quiet_ns": [(12500.0, 13000.0)]},
+    "calres": {"stop_ns": 17300.0, "quiet_ns": [(13000.0, 13500.0)]},
     "supply": {"stop_ns": 24600.0, "quiet_ns": [(12500.0, 13000.0), (20300.0, 20800.0)]},
 }
 

@@ -4,6 +4,9 @@ medlar-pulse power bench: idle supply power after power-up calibration
 .include ../cells/medlar_channel.spice
 .include fixture.spice
 .include host.spice
+* A relative tolerance of 1e-3 gave the same count and calibration time as 1e-4 in the count
+* bench at tt on the extracted core (16 of 16, cal_done 8.8046 us), in less than half the time.
+.option reltol=1e-3
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=20u cpad=3p cells_idle=256
 
 xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel

@@ -2,6 +2,9 @@ medlar-pulse slowramp bench: calibration after a 1 ms supply ramp, reset held lo
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include sipm.spice
 .include ../cells/medlar_channel.spice
+* A relative tolerance of 1e-3 gave the same count and calibration time as 1e-4 in the count
+* bench at tt on the extracted core (16 of 16, cal_done 8.8046 us), in less than half the time.
+.option reltol=1e-3
 .param vdd=1.8 cpad=3p cells_idle=256 trel={min(1.62,vdd)/vdd*1m}
 
 * SUPPLY
