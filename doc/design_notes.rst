@@ -382,3 +382,37 @@ cores).
   8.5 %, with ff near -1 %, but it moves every depth the same way as the supply moves, so
   supply_move_up at ff would go from 10.0 to about 11.5 %. It was not run. The fix that serves
   both rows is a DAC step that follows A1.
+
+Other rows after the changes
+----------------------------
+
+The rows below ran once each after the last cell change (``signoff sim signoff/medlar.toml BENCH``,
+schematic) and are met at every corner they hold at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure over the corners
+   * - one_pe_snr, snr_comparator_input
+     - 52.6 to 69.5, 50.5 to 66.2
+   * - pair_150ns, pair_unmatched
+     - 2, 0
+   * - power (tt)
+     - 2.18 mW
+   * - linearity, input_standing
+     - 0.70 to 1.49 %, 449.6 to 454.6 uA
+   * - input_loop_pm, loop_pm_pad5p, loop_pm_low_current
+     - 55.3 to 64.8, 65.7 to 76.4, 55.3 to 64.8 deg
+   * - dac_step, dac_settle
+     - 0.055 to 0.065, 6.6 to 24.3 ns
+   * - cal_time, dac_window (startup)
+     - 7.90 to 7.99 us, 19 to 25 codes (trip codes 32 to 44)
+   * - slow_ramp_cal_time, slow_ramp_window
+     - 7.90 to 7.91 us, 19 to 25 codes
+   * - settle_after_bias_ramp
+     - 0.20 to 0.43 us
+   * - count_tt, count_unmatched (tt)
+     - 16, 0
+   * - logic_bench, logic_cases, logic_reset
+     - 0, 233, 0
