@@ -19,6 +19,9 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 * Gear integration: with the trapezoidal rule, mismatch sample 15 stopped at 13.06 us with
 * "timestep too small" on the clock source's branch (CI run of 2026-12-23); gear runs it through.
 .option method=gear
+* reltol 1e-3 moved the calres figures at tt on the extracted core by 0.07% of A1 against 1e-4
+* (residual 1.03 against 1.10%), in 60% of the time.
+.option reltol=1e-3
 
 xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
