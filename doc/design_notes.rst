@@ -642,3 +642,36 @@ schematic) and are met at every corner they hold at.
      - 16, 0
    * - logic_bench, logic_cases, logic_reset
      - 0, 233, 0
+
+DAC step against the extracted A1
+---------------------------------
+
+- Seen in the dac bench with the shaper extracted (``signoff sim signoff/medlar.toml dac`` at the
+  five corners): A1 fell by about 11% against the schematic (27.8 mV at tt), because rt and drain
+  carry 331 fF and 528 fF of device and wiring capacitance. A1 / LSB fell to 15.2 at tt and 14.0
+  at ss, so the margin of 9 codes set the threshold 0.56 to 0.61 A1 under the trip on average.
+- Fix: the string's unit strip is 1.6 um instead of 1.96 um (325 Ohm), which gives A1 / LSB of
+  17.0 at tt, 15.8 at ss_cold and ss_hot, 17.6 at ff_cold and 18.0 at ff_hot. The calres bench
+  without mismatch then read 1.0% at tt, 4.5% at ss_cold and 3.6% at ss_hot (extracted core,
+  reltol 1e-3, the windows before the shift below).
+
+Calres windows on a baseline still settling
+-------------------------------------------
+
+- Seen in the same calres runs: the baseline check voided ff_cold and ff_hot, whose baseline
+  still moved by 2.2% of A1 between 0.5 and 1.2 us after the sensor bias ramp (1.95% at tt). The
+  extracted shaper settles more slowly than its schematic (0.60 against 0.41 us at tt in the
+  settle bench).
+- Fix: every window of the calres bench after the ramp moved 0.5 us later, so the first opens
+  1 us after the ramp as in the count bench, and the noise's quiet span with them.
+
+Run time of the channel benches
+-------------------------------
+
+- Seen in the count bench at tt: 7.8 min on the schematic, 25.2 min with both drawn blocks
+  extracted (``signoff sim``, one thread, a loaded machine). The extracted shaper's unit
+  resistors and their capacitance add many short time constants.
+- Fix: the benches that decide pulses and codes (count, pair, power, startup, slowramp) run at a
+  relative tolerance of 1e-3. The count bench at tt gave the same 16 of 16 and a cal_done time
+  1 ns earlier in 11.4 min. The calres bench at tt gave a residual of 1.03% against 1.10% at
+  1e-4 in 60% of the time, so calres and supply run at 1e-3 too.
