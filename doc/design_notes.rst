@@ -284,6 +284,25 @@ The tail-gate filter and the compensation network sit on the right, beside the a
 The figures below come from ``signoff run signoff/medlar_rcg.toml`` on 2026-12-23, on the
 extracted stage.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Check or row
+     - Result
+   * - DRC (Magic and the kit's KLayout deck)
+     - no error
+   * - LVS (netgen)
+     - match
+   * - Wiring capacitance
+     - 1211 fF
+   * - input_loop_pm at tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 60.7, 63.6, 65.3, 56.3, 58.7 deg
+
+With the extracted stage in the channel, ``signoff sim signoff/medlar.toml loop --corner tt``
+gave pm_pad5p 71.8 deg and pm_low_current 60.7 deg, and ``pulse --corner tt`` gave A1 =
+30.6 mV over 0.504 mV of noise (snr_1pe 60.7). ``linearity --corner tt`` gave a standing current
+of 453 uA and 1.24% of full scale. These runs simulated the other blocks as schematics.
+
 Sensor bias ramp kicked the shared sink gate
 --------------------------------------------
 
@@ -366,21 +385,114 @@ corner a run). The error is the trip depth minus half of A1, both taken at the s
 .. list-table::
    :header-rows: 1
 
-   * - Check or row
-     - Result
-   * - DRC (Magic and the kit's KLayout deck)
-     - no error
-   * - LVS (netgen)
-     - match
-   * - Wiring capacitance
-     - 1211 fF
-   * - input_loop_pm at tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - 60.7, 63.6, 65.3, 56.3, 58.7 deg
+   * - Corner
+     - A1 at 1.98 V, mV
+     - Error at 1.98 V, mV
+     - Row supply_move_up, %
+     - A1 back at 1.62 V, mV
+     - Error back at 1.62 V, mV
+     - Row supply_move_back, %
+   * - tt
+     - 31.4
+     - -1.58
+     - 5.03
+     - 30.2
+     - +0.68
+     - 2.26
+   * - ss_cold
+     - 33.4
+     - -2.68
+     - 8.01
+     - 31.6
+     - +2.71
+     - 8.59
+   * - ss_hot
+     - 34.8
+     - +2.50
+     - 7.19
+     - 32.6
+     - +2.99
+     - 9.17
+   * - ff_cold
+     - 27.0
+     - -2.75
+     - 10.15 (missed)
+     - 26.7
+     - +0.02
+     - 0.08
+   * - ff_hot
+     - 28.9
+     - -2.90
+     - 10.03 (missed)
+     - 28.1
+     - -0.49
+     - 1.74
 
-With the extracted stage in the channel, ``signoff sim signoff/medlar.toml loop --corner tt``
-gave pm_pad5p 71.8 deg and pm_low_current 60.7 deg, and ``pulse --corner tt`` gave A1 =
-30.6 mV over 0.504 mV of noise (snr_1pe 60.7). ``linearity --corner tt`` gave a standing current
-of 453 uA and 1.24% of full scale. These runs simulated the other blocks as schematics.
+- supply_move_up is missed at ff_cold and ff_hot by 0.15 and 0.03 points. The move itself (the
+  error at 1.98 V less the error at 1.62 V) is -2.3, -5.4, -0.5, -2.8 and -2.4 mV at tt, ss_cold,
+  ss_hot, ff_cold and ff_hot. That is about 1.5 mV more negative than the operating points at a
+  fixed code predicted, and a share of it is the rise of A1 with vdd (0.8 to 1.9 mV of A1, so
+  0.4 to 0.9 mV of target). The rest is not yet traced; the comparator's offset against its
+  supply is the first suspect.
+- A shift of the replica's supply coupling alone cannot pass every corner. It would take about
+  +1.5 mV to pass ff, which puts ss_hot at about 12 %, where the error at calibration is already
+  +3.0 mV. ss_hot's error at calibration comes from A1/LSB of 16.2 (8.5 codes are 0.525 A1) and
+  the trip's place within its code, so the two fixes left are a DAC step that follows A1 and a
+  smaller step. By estimate, a window of about 2.5 A1 would still hold the trip codes over the
+  corners and the mismatch.
+
+Calibration residual after the review's changes
+-----------------------------------------------
+
+Attempt 4 on cal_residual, and the first on cal_residual_corners. The calres bench of the notes
+above ran at tt with 16 fixed-seed mismatch samples and at the five corners without mismatch
+(``signoff sim signoff/medlar.toml calres -j 3``, schematic, 72 minutes of wall time on three
+cores).
+
+- cal_residual is met: 0.29 % best and 5.88 % worst (sample 13) over the 16 samples, with the
+  uncalibrated error (cal_uncalibrated) at 1.4 % to 52.6 %. The noise read 0.50 to 0.51 mV and
+  the baseline drift 1.0 to 1.2 % of A1 in every sample.
+- cal_residual_corners is missed at ss_hot only: 2.64 % at tt, 9.46 % at ss_cold, 10.12 % at
+  ss_hot, 1.14 % at ff_cold and 0.70 % at ff_hot. Both ss corners set the threshold about
+  3 mV deeper than half of A1, from A1/LSB of 16.1 and 16.2 (previous note).
+- A step 3 % shorter (l_unit near 1.90) centres A1/LSB on 17.5 and would bring ss_hot near
+  8.5 %, with ff near -1 %, but it moves every depth the same way as the supply moves, so
+  supply_move_up at ff would go from 10.0 to about 11.5 %. It was not run. The fix that serves
+  both rows is a DAC step that follows A1.
+
+Other rows after the changes
+----------------------------
+
+The rows below ran once each after the last cell change (``signoff sim signoff/medlar.toml BENCH``,
+schematic) and are met at every corner they hold at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure over the corners
+   * - one_pe_snr, snr_comparator_input
+     - 52.6 to 69.5, 50.5 to 66.2
+   * - pair_150ns, pair_unmatched
+     - 2, 0
+   * - power (tt)
+     - 2.18 mW
+   * - linearity, input_standing
+     - 0.70 to 1.49 %, 449.6 to 454.6 uA
+   * - input_loop_pm, loop_pm_pad5p, loop_pm_low_current
+     - 55.3 to 64.8, 65.7 to 76.4, 55.3 to 64.8 deg
+   * - dac_step, dac_settle
+     - 0.055 to 0.065, 6.6 to 24.3 ns
+   * - cal_time, dac_window (startup)
+     - 7.90 to 7.99 us, 19 to 25 codes (trip codes 32 to 44)
+   * - slow_ramp_cal_time, slow_ramp_window
+     - 7.90 to 7.91 us, 19 to 25 codes
+   * - settle_after_bias_ramp
+     - 0.20 to 0.43 us
+   * - count_tt, count_unmatched (tt)
+     - 16, 0
+   * - logic_bench, logic_cases, logic_reset
+     - 0, 233, 0
 
 Reference leg in triode at ss_cold and 1.62 V
 ---------------------------------------------
@@ -533,115 +645,6 @@ schematics, ``signoff sim signoff/medlar.toml BENCH --corner tt`` gave:
 
 The picture ``doc/medlar_shaper_layout.png`` is made by ``doc/layout_png.py`` from the GDS that
 ``make layout`` writes.
-
-   * - Corner
-     - A1 at 1.98 V, mV
-     - Error at 1.98 V, mV
-     - Row supply_move_up, %
-     - A1 back at 1.62 V, mV
-     - Error back at 1.62 V, mV
-     - Row supply_move_back, %
-   * - tt
-     - 31.4
-     - -1.58
-     - 5.03
-     - 30.2
-     - +0.68
-     - 2.26
-   * - ss_cold
-     - 33.4
-     - -2.68
-     - 8.01
-     - 31.6
-     - +2.71
-     - 8.59
-   * - ss_hot
-     - 34.8
-     - +2.50
-     - 7.19
-     - 32.6
-     - +2.99
-     - 9.17
-   * - ff_cold
-     - 27.0
-     - -2.75
-     - 10.15 (missed)
-     - 26.7
-     - +0.02
-     - 0.08
-   * - ff_hot
-     - 28.9
-     - -2.90
-     - 10.03 (missed)
-     - 28.1
-     - -0.49
-     - 1.74
-
-- supply_move_up is missed at ff_cold and ff_hot by 0.15 and 0.03 points. The move itself (the
-  error at 1.98 V less the error at 1.62 V) is -2.3, -5.4, -0.5, -2.8 and -2.4 mV at tt, ss_cold,
-  ss_hot, ff_cold and ff_hot. That is about 1.5 mV more negative than the operating points at a
-  fixed code predicted, and a share of it is the rise of A1 with vdd (0.8 to 1.9 mV of A1, so
-  0.4 to 0.9 mV of target). The rest is not yet traced; the comparator's offset against its
-  supply is the first suspect.
-- A shift of the replica's supply coupling alone cannot pass every corner. It would take about
-  +1.5 mV to pass ff, which puts ss_hot at about 12 %, where the error at calibration is already
-  +3.0 mV. ss_hot's error at calibration comes from A1/LSB of 16.2 (8.5 codes are 0.525 A1) and
-  the trip's place within its code, so the two fixes left are a DAC step that follows A1 and a
-  smaller step. By estimate, a window of about 2.5 A1 would still hold the trip codes over the
-  corners and the mismatch.
-
-Calibration residual after the review's changes
------------------------------------------------
-
-Attempt 4 on cal_residual, and the first on cal_residual_corners. The calres bench of the notes
-above ran at tt with 16 fixed-seed mismatch samples and at the five corners without mismatch
-(``signoff sim signoff/medlar.toml calres -j 3``, schematic, 72 minutes of wall time on three
-cores).
-
-- cal_residual is met: 0.29 % best and 5.88 % worst (sample 13) over the 16 samples, with the
-  uncalibrated error (cal_uncalibrated) at 1.4 % to 52.6 %. The noise read 0.50 to 0.51 mV and
-  the baseline drift 1.0 to 1.2 % of A1 in every sample.
-- cal_residual_corners is missed at ss_hot only: 2.64 % at tt, 9.46 % at ss_cold, 10.12 % at
-  ss_hot, 1.14 % at ff_cold and 0.70 % at ff_hot. Both ss corners set the threshold about
-  3 mV deeper than half of A1, from A1/LSB of 16.1 and 16.2 (previous note).
-- A step 3 % shorter (l_unit near 1.90) centres A1/LSB on 17.5 and would bring ss_hot near
-  8.5 %, with ff near -1 %, but it moves every depth the same way as the supply moves, so
-  supply_move_up at ff would go from 10.0 to about 11.5 %. It was not run. The fix that serves
-  both rows is a DAC step that follows A1.
-
-Other rows after the changes
-----------------------------
-
-The rows below ran once each after the last cell change (``signoff sim signoff/medlar.toml BENCH``,
-schematic) and are met at every corner they hold at.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Figure over the corners
-   * - one_pe_snr, snr_comparator_input
-     - 52.6 to 69.5, 50.5 to 66.2
-   * - pair_150ns, pair_unmatched
-     - 2, 0
-   * - power (tt)
-     - 2.18 mW
-   * - linearity, input_standing
-     - 0.70 to 1.49 %, 449.6 to 454.6 uA
-   * - input_loop_pm, loop_pm_pad5p, loop_pm_low_current
-     - 55.3 to 64.8, 65.7 to 76.4, 55.3 to 64.8 deg
-   * - dac_step, dac_settle
-     - 0.055 to 0.065, 6.6 to 24.3 ns
-   * - cal_time, dac_window (startup)
-     - 7.90 to 7.99 us, 19 to 25 codes (trip codes 32 to 44)
-   * - slow_ramp_cal_time, slow_ramp_window
-     - 7.90 to 7.91 us, 19 to 25 codes
-   * - settle_after_bias_ramp
-     - 0.20 to 0.43 us
-   * - count_tt, count_unmatched (tt)
-     - 16, 0
-   * - logic_bench, logic_cases, logic_reset
-     - 0, 233, 0
 
 DAC step against the extracted A1
 ---------------------------------
