@@ -2,9 +2,8 @@ medlar-pulse slowramp bench: calibration after a 1 ms supply ramp, reset held lo
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include sipm.spice
 .include ../cells/medlar_channel.spice
-* A relative tolerance of 1e-3 gave the same count and calibration time as 1e-4 in the count
-* bench at tt on the extracted core (16 of 16, cal_done 8.8046 us), in less than half the time.
-.option reltol=1e-3
+* This bench keeps the relative tolerance of 1e-4: at 1e-3 the d_cosim link stopped at tt and
+* ff_cold with a time reversal in the Icarus shim near 0.9 ms (CI run of 2026-12-23).
 .param vdd=1.8 cpad=3p cells_idle=256 trel={min(1.62,vdd)/vdd*1m}
 
 * SUPPLY

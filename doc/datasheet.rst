@@ -1,205 +1,133 @@
 medlar-pulse datasheet
 ======================
 
-medlar-pulse reads one 16 x 16 analog SiPM on SKY130. Every figure below comes from the
-schematic (no block is drawn yet) with estimated wire loads and junction areas, simulated in
-ngspice 45 by ``signoff sim signoff/medlar.toml BENCH --corner CORNER`` on 2026-12-22, one bench
-at one corner a run, at the cells of the commit that carries this page. The rows marked as
-project rows come from the ``signoff run`` of the CI run of 2026-12-23 on a clean clone. The noise figures are
-estimates from .noise integrated over 10 kHz to 500 MHz, because ngspice has no transient noise.
+medlar-pulse reads one 16 x 16 analog SiPM on SKY130. A regulated common gate holds the sensor's
+anode near 0.30 V, the input device's drain current is mirrored into a res_high_po
+transimpedance with a pole-zero network, and a continuous-time comparator with hysteresis fires
+when the shaped pulse crosses a threshold set by a 6-bit resistor-string DAC. A successive
+approximation search in SystemVerilog sets that threshold at power-up, 9 codes (about half a
+photoelectron) under the code at which the comparator trips on the idle baseline.
 
-Corners
--------
+The input stage (medlar_rcg) and the shaper (medlar_shaper) are drawn and are simulated as their
+extracted netlists (capacitance only) in every channel bench. The bias tree, the comparator, the
+DAC and the decoupling block are simulated as schematics with estimated wire loads and junction
+areas. The noise figures are estimates from .noise integrated over 10 kHz to 500 MHz, because
+ngspice has no transient noise.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Transistors
-     - Supply
-     - Temperature
-     - Resistors and capacitors
-   * - tt
-     - typical
-     - 1.8 V
-     - 25 C
-     - typical
-   * - ss_cold, ss_hot
-     - slow
-     - 1.62 V
-     - -20 C, 85 C
-     - high
-   * - ff_cold, ff_hot
-     - fast
-     - 1.98 V
-     - -20 C, 85 C
-     - low
-
-Signal path
------------
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bench)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - Baseline at shaped, V (pulse)
-     - 1.122
-     - 1.155
-     - 1.245
-     - 0.995
-     - 1.057
-   * - A1, one photoelectron, mV (pulse)
-     - 31.2
-     - 31.6
-     - 32.3
-     - 29.1
-     - 30.1
-   * - Output noise, mV rms, .noise estimate (pulse)
-     - 0.51
-     - 0.45
-     - 0.50
-     - 0.49
-     - 0.56
-   * - A1 over noise (pulse, limit 20 or more)
-     - 61.4
-     - 70.5
-     - 64.7
-     - 59.2
-     - 53.7
-   * - Loop phase margin, worst of 1 pF and 5 pF pad and M1 at 110 uA, deg (loop, limit 45)
-     - 60.1
-     - 63.3
-     - 64.9
-     - 55.4
-     - 57.7
-   * - Loop phase margin with 5 pF at the anode, deg (loop, project row, limit 45)
-     - 71.2
-     - 74.4
-     - 76.5
-     - 65.8
-     - 67.2
-   * - Loop phase margin with 5 pF and M1 at its 15-photoelectron current, deg (loop, project row, limit 45)
-     - 60.1
-     - 63.3
-     - 64.9
-     - 55.4
-     - 57.7
-   * - M1 standing current, uA (linearity, limit 340)
-     - 453
-     - 450
-     - 455
-     - 452
-     - 455
-   * - Peak deviation over 1 to 15 photoelectrons, % of full scale (linearity, limit 5)
-     - 1.18
-     - 1.61
-     - 1.71
-     - 1.05
-     - 1.11
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for analog and logic
+   * - anode
+     - in
+     - about 0.30 V
+     - SiPM anode pad; the sensor cathode is biased off chip
+   * - ibias
+     - in
+     - 20 uA into the pin
+     - reference current, sunk by a diode-connected nfet
+   * - clk
+     - in
+     - CMOS, 10 MHz
+     - calibration clock
+   * - rst_n
+     - in
+     - CMOS
+     - low holds the logic in reset; it must stay low until vdd is within its range
+   * - hit
+     - out
+     - CMOS
+     - high while a pulse is beyond the threshold, one pulse per event; valid after cal_done from
+       1 us after the sensor bias ramp ends
+   * - cal_done
+     - out
+     - CMOS
+     - high once the threshold is set; the host raises the sensor bias after it
+   * - cal_fault
+     - out
+     - CMOS
+     - high with cal_done when the search never tripped or the code was clamped at 0
 
-Threshold and calibration
--------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (bench)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - Largest DAC step over A1 (dac, limit 0.1)
-     - 0.059
-     - 0.065
-     - 0.066
-     - 0.054
-     - 0.054
-   * - 8-code step settled to 0.25 code, ns (dac, limit 60)
-     - 13.9
-     - 20.0
-     - 9.9
-     - 6.3
-     - 5.7
-   * - Calibration time from the supply at 1.62 V, us (startup, limit 10)
-     - 7.90
-     - 7.91
-     - 7.91
-     - 7.99
-     - 7.99
-   * - Trip code found on the baseline (startup)
-     - 43
-     - 43
-     - 46
-     - 39
-     - 45
-   * - Codes left at the nearer end of the DAC (startup, limit 4)
-     - 20
-     - 20
-     - 17
-     - 24
-     - 18
-
-Whole channel
--------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (bench)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - Events of a 150 ns 1-pe pair answered by exactly one pulse (pair, limit 2)
-     - 2
-     - 2
-     - 2
-     - 2
-     - 2
-   * - Events of 16 answered by exactly one pulse, with 32 inverters switching (count, limit 16)
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-   * - Missed, doubled and stray hit edges of the pair (pair, project row, limit 0)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Missed, doubled and stray hit edges of the 16 events (count, project row, limit 0)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Idle supply power after calibration, mW (power, limit 4.6)
-     - 2.18
-     -
-     -
-     -
-     -
-
-Calibration residual
+Operating conditions
 --------------------
 
-The calres bench (``signoff sim`` on 2026-12-23 with gear integration; 16 fixed-seed mismatch samples of the whole channel at tt, seeded noise at the
-anode, schematic) gives a residual threshold error of 15.6 to 19.6% of A1, against the limit of
-10%; before calibration the same thresholds would have been 2.2 to 49.1% off. The row is open
-(see ``signoff/pending`` and the design notes): the slow input ramp trips 4 to 5 mV early,
-because the baseline is still recovering from the 7 V sensor bias ramp when the threshold is
-judged (a drift of about 3 mV/us at 12 us).
+The rows hold at five corners: tt (1.8 V, 25 C, typical resistors and capacitors), ss at
+1.62 V and ff at 1.98 V, each at -20 C and 85 C, with resistors and capacitors high at ss and
+low at ff. The benches feed vdd and vss through 0.5 Ohm and 1 nH each, clk and rst_n through
+50 Ohm with 1 ns edges, and ibias from a current source with 10 MOhm and 1 pF beside it. Every
+bench places 3 pF of pad, ESD and wiring capacitance at the anode, and the count and calres
+benches switch 32 kit inverters on the channel's supply at every clock edge.
 
-The count bench's waveform at tt (``doc/count_tt.png``, generated by ``doc/plots.py`` through
-``make plots`` from a ``signoff sim`` count run on the schematic) shows the shaped output, the calibrated
-threshold and hit over the count window.
+Calibration
+-----------
+
+The sensor stays below breakdown until cal_done. After reset is released the logic waits 30
+cycles for the bias tree, the baseline and the replica to settle, then searches the trip code
+with three single votes on the high bits and three 3-vote majorities on the low bits. Each vote
+parks the DAC 8 codes under the trial code, applies the trial and reads hit through a two-flop
+synchroniser three edges later, so the trip is always approached from the idle side. The code
+is then set 9 codes under the trip (clamped at 0), and cal_done rises 80 cycles after reset is
+released (8 us at 10 MHz). cal_fault rises with cal_done when the search never tripped or the
+code was clamped.
+
+The host then raises the sensor bias. The benches ramp it by 7 V in 2 us; shaped minus thr
+settles to within 0.05 A1 in 1 us or less (row settle_after_bias_ramp), and hit is valid from
+then on.
+
+.. include:: results.rst
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Wiring capacitance
+   * - medlar_rcg
+     - 104.6 um x 130.6 um
+     - 13,661 um2
+     - 1211 fF
+   * - medlar_shaper
+     - 203.0 um x 291.5 um
+     - 59,179 um2
+     - 2270 fF
+
+Both blocks are drawn by Magic scripts (``layout/``) from the kit's device generators, and are
+clean in Magic's DRC and the kit's KLayout deck and matched by netgen (``signoff run`` on
+``signoff/medlar_rcg.toml`` and ``signoff/medlar_shaper.toml``). The mirrors and the amplifier
+pair are common centroid or interdigitated with dummies, and the resistors are unit strips of
+one width in one orientation with dummies at the ends of each array. The decoupling block is not
+drawn yet. The pictures are made by ``doc/layout_png.py`` from the GDS that ``make layout``
+writes.
+
+.. image:: medlar_rcg_layout.png
+
+.. image:: medlar_shaper_layout.png
+
+Count waveform
+--------------
+
+The count bench's waveform at tt (``doc/count_tt.png``, drawn by ``doc/plots.py`` through
+``make plots`` from a ``signoff sim`` count run with the extracted core) shows the shaped output,
+the calibrated threshold and hit over the count window.
 
 .. image:: count_tt.png
+
+Open items
+----------
+
+The rows and parts that are not met or not built yet stand in ``signoff/pending`` with their
+reasons, and the crossings run is in ``doc/crossings.rst``.

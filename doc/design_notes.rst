@@ -529,6 +529,9 @@ DAC tap tree at the slow, low-resistor crossing
   3. nfet_01v8_lvt switches, W = 8 um in two fingers: 53 ns at the crossing, but 68.6 ns at
      ss_cold, where the pfets carry the taps at 1.12 V and the wider nfets only add capacitance.
 
+- The final crossings run (``make crossings``, ``doc/crossings.rst``), with the 1.6 um string unit
+  and the extracted core, reads 292 ns there. Every other row of the blocks' benches holds at the
+  four crossings.
 - The tree is left as it was and the crossing stands open in ``signoff/pending``. A decoded tree
   with two switches in series in place of six, or switches whose body follows the tap, are the
   next steps.

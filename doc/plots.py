@@ -29,7 +29,7 @@ def main():
     top.plot(time, levels[window, 3], label="thr", linewidth=0.8)
     top.set_ylabel("V")
     top.legend(loc="lower right")
-    top.set_title("count bench, tt, schematic: 16 events of 1 to 3 photoelectrons")
+    top.set_title("count bench, tt, drawn blocks extracted: 16 events of 1 to 3 photoelectrons")
     hit_window = hit[:, 0] > 12.5e-6
     bottom.plot(hit[hit_window, 0] * 1e6, hit[hit_window, 1], linewidth=0.8, color="black")
     bottom.set_ylabel("hit (V)")

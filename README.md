@@ -12,9 +12,12 @@ a res_high_po transimpedance, and a pole-zero network cancels the sensor's 62 ns
 tail. A continuous-time comparator with hysteresis fires when the shaped pulse crosses a
 threshold set by a 6-bit resistor-string DAC. At power-up a successive-approximation search in
 SystemVerilog finds the code at which the comparator trips on the idle baseline and sets the
-threshold 8 codes (about half a photoelectron) below it. The DAC string is centred on a replica of
+threshold 9 codes (about half a photoelectron) below it. The DAC string is centred on a replica of
 the baseline that the shaper builds from the same reference current and resistor type, so the
-window follows the baseline over corners and each code is a fixed fraction of A1 (about 1/17).
+window follows the baseline over corners and each code is about 1/17 of A1 at tt (1/15.8 to
+1/18 over the corners). A decoupling block of about 215 pF holds the supply against the edges of
+nearby logic. The input stage and the shaper are drawn in Magic and signed off on their extracted
+netlists.
 
 ```
              +---------------------------- medlar_channel ----------------------------+
@@ -22,7 +25,7 @@ window follows the baseline over corners and each code is a fixed fraction of A1
              |                     (mirror, R_T, pole-zero)     thr ^        |              |
  ibias ------| medlar_bias --currents to every block--> medlar_dac -+        |              |
  clk, rst_n -| kit buffers --> medlar_cal (SystemVerilog) <-- kit inverter --+              |
-             |        code[5:0] --> kit buffers --> medlar_dac                              |--> cal_done, cal_fault
+             |        code[5:0] --> kit buffers --> medlar_dac       medlar_decap (vdd, vss)|--> cal_done, cal_fault
              +------------------------------------------------------------------------------+
 ```
 
