@@ -681,3 +681,6 @@ Run time of the channel benches
   relative tolerance of 1e-3. The count bench at tt gave the same 16 of 16 and a cal_done time
   1 ns earlier in 11.4 min. The calres bench at tt gave a residual of 1.03% against 1.10% at
   1e-4 in 60% of the time, so calres and supply run at 1e-3 too.
+- The CI run of 2026-12-23 (``.ci/run`` on a clean clone of dcb59f6, 8 cores) still took 70
+  minutes, against an aim of 30. The slowramp bench stopped at tt and ff_cold in that run with a
+  time reversal in the Icarus shim of d_cosim at 1e-3, so it went back to 1e-4.

@@ -164,17 +164,20 @@ the netlist values or a run. The last column names the run or row that would fai
      - code = trip - 8 put the threshold 7 to 8 LSB under the trip, one-sided, and the LSB follows
        the resistor sheet while A1 does not (A1 / LSB 15.2 at ss_hot, 18.5 at ff).
      - serious
-     - A margin of 9 codes, so the threshold sits 8 to 9 LSB under the trip.
+     - A margin of 9 codes, so the threshold sits 8 to 9 LSB under the trip, and a string unit
+       sized for A1 / LSB of 17 on the extracted core. A step that follows A1 over the corners is
+       not built, so A1 / LSB still spans 15.8 to 18.0.
      - Icarus logic test (reference model with the margin of 9), cal_residual_corners at every
-       corner
+       corner (9.6% at ss_hot)
    * - B3
      - The replica and shaped took different shares of vdd, so a supply move after calibration
        moved the threshold depth by about 0.07 A1.
      - major
      - The replica's pull-up and current retrimmed to the baseline's supply coupling, and the
        reference leg kept out of triode at ss_cold (C1 below).
-     - supply bench (supply_move_up, supply_move_back), supplydc bench (supply_spread); the
-       slowramp bench calibrates behind a 1 ms supply ramp
+     - supply bench (supply_move_up, supply_move_back: met at tt and ss, open at ff in
+       ``signoff/pending``), supplydc bench (supply_spread); the slowramp bench calibrates behind
+       a 1 ms supply ramp
    * - B4
      - The shared sink gate was kicked through XMsink by the 0.8 V fall of rt in the 7 V sensor bias
        ramp, and moved ref and the replica for about a microsecond after it.
