@@ -83,13 +83,17 @@ The project's own rows, from the same run:
 | supply_move_up, supply_move_back (% of A1 after vdd moves to 1.98 V and back) | 10 or less | 6.4, 3.8 | no figure at ff_cold and ff_hot: open | supply |
 | supply_spread (shaped minus thr over 1.62 to 1.98 V, over A1) | 0.1 or less | 0.029 | 0.094 at ff_hot | supplydc |
 | settle_after_bias_ramp | 1 us or less | 0.60 us | 0.66 us at ss_hot | settle |
-| slow_ramp_cal_time, slow_ramp_window (1 ms supply ramp) | 10 us, 4 codes | 7.91 us, 27 | no figure at tt and ff_cold in that run (d_cosim stopped); rerun at reltol 1e-4 | slowramp |
+| slow_ramp_cal_time, slow_ramp_window (1 ms supply ramp) | 10 us or less, 4 codes or more | 7.91 us, 27 | 7.91 us, 19 at ff_cold | slowramp |
 | snr_comparator_input (A1 over the noise of shaped minus thr) | 20 or more | 56.9 | 49.8 at ff_hot | pulse |
 | edge_excursion (clock-edge excursion of shaped minus thr, over A1) | 0.1 or less | 0.030 | 0.039 at ff_cold | edges |
 | dac_settle (8-code step to 0.25 code) | 60 ns or less | 19.1 ns | 21.3 ns at ss_cold | dac |
 | loop_pm_pad5p, loop_pm_low_current | 45 deg or more | 71.9, 60.7 deg | 66.8, 56.3 deg at ff_cold | loop |
 | pair_unmatched, count_unmatched | 0 | 0, 0 | 0 at every corner | pair, count |
 | rate_shift (stretch, baseline shift between pulses at 2 Mpe/s, over A1) | printed | 0.001 | | rate |
+
+In that CI run the slowramp bench stopped at tt and ff_cold with a time reversal in the d_cosim
+link at reltol 1e-3. Its tt and ff_cold figures above come from a `signoff sim` rerun at 1e-4 on
+the same cells (extracted core), and the other three corners from the CI run.
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The
 crossings run (`make crossings`, outside CI) is in `doc/crossings.rst`.
