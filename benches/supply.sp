@@ -6,8 +6,8 @@ medlar-pulse supply bench: threshold error after the supply moves from 1.62 to 1
 .param vdd=1.8 cpad=3p cells_idle=255
 .param inoise=0.48u idc_start=10u idc_stop=35.5u
 .option method=gear
-* reltol 1e-3 moved the calres figures at tt on the extracted core by 0.07% of A1 against 1e-4
-* (residual 1.03 against 1.10%), in 60% of the time.
+* reltol 1e-3 as in the calres bench, whose figures at tt on the extracted core it moved by
+* 0.07% of A1 against 1e-4 (residual 1.03 against 1.10%); this bench measures the same way.
 .option reltol=1e-3
 
 * SUPPLY
