@@ -1,0 +1,1 @@
+"""Python model of the medlar-pulse channel: sensor, channel response, photon statistics."""

@@ -1,0 +1,127 @@
+"""Measurements on waveforms, spectra and counts that the model and its bench rely on."""
+
+import pathlib
+
+import numpy as np
+from scipy import ndimage, signal
+
+
+class WaveformError(ValueError):
+    """A waveform file that is missing, empty, truncated or unreadable."""
+
+
+# WRDATA FILES
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The header must name the scale and then exactly the vectors in names, every row must hold
+    one number a column, and the scale must rise. Anything else raises WaveformError.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: empty waveform file")
+
+    header = lines[0].split()
+    if header[1:] != list(names):
+        raise WaveformError(f"{path}: header {' '.join(header)!r} does not name {' '.join(names)}")
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: {len(lines) - 1} data rows, too few for a waveform")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected (truncated?)")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise WaveformError(f"{path}: the scale {header[0]} does not rise")
+    return {name: table[:, column] for column, name in enumerate(header)}
+
+
+# PULSES
+def pulse_peak(time, value, baseline_window, search_window):
+    """Baseline (mean over baseline_window) and the depth of a falling pulse in search_window."""
+    base = (time >= baseline_window[0]) & (time <= baseline_window[1])
+    search = (time >= search_window[0]) & (time <= search_window[1])
+    if base.sum() < 2 or search.sum() < 2:
+        raise WaveformError("the record does not cover the baseline and search windows")
+    baseline = float(np.mean(value[base]))
+    return baseline, baseline - float(np.min(value[search]))
+
+
+def relative_error_pct(model, reference):
+    """Error of the model against the reference in percent of the reference, as a magnitude."""
+    if reference == 0:
+        raise ValueError("the reference is zero")
+    return abs(model - reference) / abs(reference) * 100.0
+
+
+def worst(values, sense):
+    """The key and value of the worst entry: the largest for sense 'max', the least for 'min'."""
+    if not values:
+        raise ValueError("no values")
+    if sense not in ("max", "min"):
+        raise ValueError(f"sense {sense!r} is neither max nor min")
+    pick = max if sense == "max" else min
+    key = pick(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+# SPECTRA
+def spectrum_peaks(amplitudes, bin_width, valley_ratio=0.5, min_count=10):
+    """Positions of the separate peaks of a histogram of amplitudes.
+
+    A peak counts when it holds at least min_count events in its bin and the histogram falls
+    between it and the next peak to valley_ratio times the lower of the two or less.
+    Returns the peak centres in rising order and the histogram (edges, counts).
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size == 0:
+        raise ValueError("no amplitudes")
+    edges = np.arange(amplitudes.min() - bin_width, amplitudes.max() + 2 * bin_width, bin_width)
+    counts, edges = np.histogram(amplitudes, bins=edges)
+    smooth = ndimage.uniform_filter1d(counts.astype(float), size=3, mode="constant")
+    candidates, _ = signal.find_peaks(np.concatenate(([0.0], smooth, [0.0])))
+    candidates = [index - 1 for index in candidates if smooth[index - 1] >= min_count]
+
+    # Merge neighbours that no deep enough valley divides, keeping the higher one.
+    peaks = []
+    for index in candidates:
+        if peaks:
+            previous = peaks[-1]
+            valley = smooth[previous:index + 1].min()
+            if valley > valley_ratio * min(smooth[previous], smooth[index]):
+                if smooth[index] > smooth[previous]:
+                    peaks[-1] = index
+                continue
+        peaks.append(index)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    return centres[peaks], (edges, counts)
+
+
+# COUNTS
+def count_crossings(wave, depths, hysteresis):
+    """Comparator counts of a falling waveform, one for each threshold depth under zero.
+
+    The comparator sets when wave falls below -depth and resets when it rises above
+    -depth + hysteresis; each set after a reset is one count.
+    """
+    wave = np.asarray(wave, dtype=float)
+    counts = np.zeros(len(depths), dtype=int)
+    for index, depth in enumerate(depths):
+        sets = wave < -depth
+        resets = wave > -depth + hysteresis
+        marks = np.where(sets, 1, np.where(resets, -1, 0))
+        last = np.maximum.accumulate(np.where(marks != 0, np.arange(wave.size), -1))
+        state = np.where(last >= 0, marks[np.maximum(last, 0)] == 1, False)
+        counts[index] = int(np.count_nonzero(state[1:] & ~state[:-1]) + int(state[0]))
+    return counts

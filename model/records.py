@@ -1,0 +1,96 @@
+"""Long records on the model: the photoelectron spectrum and the count rate against threshold."""
+
+import numpy as np
+
+from model import measure, photons
+
+GATE = 400e-9        # gate of the multichannel analyser (Planar CMOS analog SiPMs, section IV.B)
+LEAD = 300e-9        # dark pulses this long before a gate still reach into it
+SUPPORT = 400e-9     # a pulse has decayed past a thousandth of A1 by then
+
+
+class Sensor:
+    """The array with a fixed map of cell gains, firing through its photon statistics."""
+
+    def __init__(self, rng, cell, stats=photons.Statistics()):
+        self.rng = rng
+        self.cell = cell
+        self.stats = stats
+        self.gain = 1.0 + cell.gain_spread * rng.standard_normal(photons.CELLS)
+
+    def burst(self, primaries):
+        """(time, size in photoelectrons) of every avalanche that the primaries set off."""
+        events = photons.avalanche(self.rng, self.stats, primaries, self.cell.recharge)
+        return [(time, swing * self.gain[cell]) for cell, time, swing in events]
+
+
+def superpose(time, pulse, parts, grid):
+    """The sum of pulses scaled and delayed by parts, (time, size), on grid."""
+    wave = np.zeros(grid.size)
+    for start, size in parts:
+        wave += size * np.interp(grid - start, time, pulse, left=0.0, right=0.0)
+    return wave
+
+
+def spectrum(channel, rng, events, mean_photons):
+    """Peak amplitudes at shaped, in volts, of gated events under faint pulsed illumination.
+
+    Each gate holds a Poisson number of photons at t = 0 on distinct random cells and the
+    dark pulses of its span. The analyser takes the deepest point of shaped in the gate.
+    """
+    time, pulse = channel.pulse()
+    sensor = Sensor(rng, channel.cell)
+    sigma = channel.sigma_shaped
+    grid = np.arange(0.0, GATE, channel.step)
+    amplitudes = np.empty(events)
+    for index in range(events):
+        count = min(rng.poisson(mean_photons), photons.CELLS)
+        primaries = [(cell, 0.0) for cell in rng.choice(photons.CELLS, count, replace=False)]
+        dark = rng.poisson(sensor.stats.dark_rate * (GATE + LEAD))
+        primaries += [(int(rng.integers(photons.CELLS)), float(rng.uniform(-LEAD, GATE)))
+                      for _ in range(dark)]
+        parts = sensor.burst(primaries) if primaries else []
+        if all(start == 0.0 for start, _ in parts):
+            depth = channel.a1 * sum(size for _, size in parts)
+        else:
+            depth = -float(np.min(superpose(time, pulse, parts, grid)))
+        amplitudes[index] = depth + sigma * rng.standard_normal()
+    return amplitudes
+
+
+def count_rate(channel, rng, duration, codes):
+    """Dark counts a second at each code, over a record of the given duration.
+
+    Pulses that overlap are simulated together with noise from the .noise density; the quiet
+    time between them adds Rice's rate of noise crossings.
+    """
+    time, pulse = channel.pulse()
+    sensor = Sensor(rng, channel.cell)
+    depths = np.array([channel.depth(code) for code in codes])
+    primaries = np.sort(rng.uniform(0.0, duration, rng.poisson(sensor.stats.dark_rate * duration)))
+
+    parts = []
+    for start in primaries:
+        parts += sensor.burst([(int(rng.integers(photons.CELLS)), float(start))])
+    parts.sort()
+
+    clusters, current = [], []
+    for part in parts:
+        if current and part[0] - current[-1][0] > SUPPORT:
+            clusters.append(current)
+            current = []
+        current.append(part)
+    if current:
+        clusters.append(current)
+
+    counts = np.zeros(len(codes), dtype=int)
+    busy = 0.0
+    noise = channel.noise_record(rng, 1 << 20)
+    for cluster in clusters:
+        grid = np.arange(cluster[0][0] - 20e-9, cluster[-1][0] + SUPPORT, channel.step)
+        offset = int(rng.integers(noise.size - grid.size))
+        wave = superpose(time, pulse, cluster, grid) + noise[offset:offset + grid.size]
+        counts += measure.count_crossings(wave, depths, channel.hysteresis)
+        busy += grid[-1] - grid[0]
+    quiet = max(duration - busy, 0.0)
+    return counts / duration + channel.crossing_rate(depths) * quiet / duration, depths
