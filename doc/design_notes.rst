@@ -939,3 +939,31 @@ Calibration residual at ss_hot after the replica change
 - The replica change would leave cal_residual_corners and supply_move_up missed at ss_hot, rows
   that the cells without it meet, so it is held back and the temperature drift stays open in
   ``signoff/pending``. Both changes need the DAC step that follows A1 of the previous note first.
+
+Model pulse above the transistors' at its start
+-----------------------------------------------
+
+- Run: the model bench at tt on the schematic (``signoff sim signoff/medlar.toml model --corner tt
+  --schematic``). The first model drove the anode with the current of a cell whose cathode is held
+  ideally, dV (C_q delta(t) + C_d / tau exp(-t / tau)). Its A1 was 33.0 mV against 31.1 mV on
+  transistors (6.1 %, model_a1 allows 5 %). The two pulses agreed from 30 ns on, and the model
+  was 2.6 mV deeper at 5 ns.
+- Cause: the avalanche takes its charge from the cathode, which reaches its bias through the
+  100 Ohm edge contact and 11.5 pF of cathode-substrate capacitance. The cathode dips for about
+  7 ns and pulls current back out of the anode through the 255 idle cells.
+- Fix: the model's sensor solves the nodal equations of the fired junction, the cathode and the
+  idle junctions with the anode held (``model/sensor.py``, ``Array``), and the channel's
+  transimpedance comes from the anode with the whole sensor attached. A1 then agrees within
+  1.2 to 2.4 % at the five corners on the schematic, and 1.6 % at tt with the drawn blocks
+  extracted (the same bench without ``--schematic``).
+
+Model bench runs at the calibrated code
+---------------------------------------
+
+- Run: the model bench at the five corners on the schematic. With thr at a fixed code 24, as the
+  pulse bench has it, the comparator run at ff_cold gave no edge of hit (thr already over the
+  baseline) and the pulse at ss_hot never reached the set level.
+- Fix: the bench first steps thr through every code at DC, then runs everything else 8 codes
+  under the lowest code that puts thr over the baseline, where the calibration leaves it.
+- ngspice's notes on gmin stepping went to the same file as the printed values and split one of
+  them at ss_cold; the bench now keeps ngspice's messages in a file of their own.

@@ -25,7 +25,12 @@ class Sensor:
 
 
 def superpose(time, pulse, parts, grid):
-    """The sum of pulses scaled and delayed by parts, (time, size), on grid."""
+    """The sum of pulses scaled and delayed by parts, (time, size), on grid.
+
+    The pulse is cut at SUPPORT, because the end of the inverse FFT's record holds its wrap.
+    """
+    keep = time < SUPPORT
+    time, pulse = time[keep], pulse[keep]
     wave = np.zeros(grid.size)
     for start, size in parts:
         wave += size * np.interp(grid - start, time, pulse, left=0.0, right=0.0)
