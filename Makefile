@@ -1,7 +1,7 @@
 CONFIG  = signoff/medlar.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout merged events test unit logic signoff count plots pending crossings clean
+.PHONY: all rtl layout merged events test unit logic signoff count plots pending crossings records clean
 
 all: rtl
 
@@ -75,6 +75,14 @@ count: rtl layout merged
 # SWEEPS OUTSIDE CI
 crossings: rtl layout merged
 	$(PYTHON) benches/crossings.py
+
+# Long spectra and count-rate records on the model, from model bench runs at the five corners.
+# doc/model_records.rst keeps the table, failed corners too.
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+records: rtl layout merged
+	signoff sim -j 5 $(CONFIG) model --corner $(CORNERS)
+	$(PYTHON) -m model.long build/signoff/medlar.sim.model/spec/model
 
 plots: count
 	$(PYTHON) doc/plots.py build/signoff/medlar.sim.count/spec/count/tt

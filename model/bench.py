@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from model import measure, records
-from model.channel import Channel
+from model.channel import CALIBRATION_MARGIN, Channel
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEED = 20261223
@@ -19,14 +19,14 @@ SPECTRUM_PHOTONS = 7.0
 RATE_RECORD = 5e-3
 SHIFT_RATE = 2e6
 
-DECK = """medlar-pulse model bench: block runs of the channel at one corner
+CIRCUIT = """medlar-pulse model bench: {title}
 .include {header}
 .include {netlist}
 .include {cells}
 .include {root}/benches/sipm.spice
-.include wiring.spice
+.include {wiring}
 .include {root}/benches/fixture.spice
-.param vdd_start={{vdd}} ramp_from=1 tramp=1u cpad=3p cells_idle=255 code=24 code_step=24 tstep=1
+.param vdd_start={{vdd}} ramp_from=1 tramp=1u cpad=3p cells_idle=255 code={code} code_step={code} tstep=1
 .param iramp=0 photon_level=1
 
 * One cell fires at 300 ns in the pulse run. Iin carries the small signal, and a slow triangle
@@ -34,42 +34,34 @@ DECK = """medlar-pulse model bench: block runs of the channel at one corner
 Vphoton photon 0 pwl(0 0 300n 0 300.05n {{photon_level}} 300.2n {{photon_level}} 300.25n 0)
 xcell anode cathode photon sipm_cell
 Iin 0 anode dc 0 ac 1 pwl(0 0 1u 0 3u {{iramp}} 5u 0)
+"""
 
+# The code bits are plain DC sources here, so that each code is one operating point without
+# reading the circuit again.
+CODES = """
+.control
+{steps}
+.endc
+.end
+"""
+
+CODE_STEP = """alter vcode0 dc = {b0}
+alter vcode1 dc = {b1}
+alter vcode2 dc = {b2}
+alter vcode3 dc = {b3}
+alter vcode4 dc = {b4}
+alter vcode5 dc = {b5}
+op
+let level = v(thr)
+let output = v(shaped)
+echo "thr_code_{code} = $&level"
+echo "shaped_code_{code} = $&output"
+"""
+
+RUNS = """
 .control
 set wr_singlescale
 set wr_vecnames
-
-* CODES
-* The runs below sit at 8 codes under the lowest code that puts thr over the baseline,
-* where the calibration leaves the threshold.
-set trip = 64
-foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alterparam code = $value
-  alterparam code_step = $value
-  destroy all
-  reset
-  op
-  let level = v(thr)
-  echo "thr_code_$value = $&level"
-  if $trip = 64
-    if v(thr) gt v(shaped)
-      set trip = $value
-    end
-  end
-end
-let run_code = $trip - 8
-if run_code lt 0
-  let run_code = 0
-end
-if run_code gt 63
-  let run_code = 63
-end
-set code_run = "$&run_code"
-echo "run_code = $code_run"
-alterparam code = $code_run
-alterparam code_step = $code_run
-destroy all
-reset
 
 * OPERATING POINT AND TRANSIMPEDANCE AT 0 HZ
 op
@@ -121,34 +113,67 @@ class BenchError(RuntimeError):
     """A block run or a fit that gives no figure."""
 
 
-# DECK
-def wiring():
-    """benches/analog.spice without its own cell includes: signoff hands over the cells."""
-    text = (ROOT / "benches" / "analog.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+# DECKS
+def wiring(direct_codes):
+    """benches/analog.spice without its own cell includes, since signoff hands over the cells."""
+    lines = []
+    for line in (ROOT / "benches" / "analog.spice").read_text().splitlines():
+        if line.lower().startswith(".include"):
+            continue
+        if direct_codes and line.startswith("Vcode"):
+            bit = line[5]
+            line = f"Vcode{bit} c{bit} 0 dc 0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
-def write_deck(folder):
-    grid_step = 0.5e6
-    points = 2048
-    (folder / "wiring.spice").write_text(wiring() + "\n")
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       cells=pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-                       root=ROOT, points=points, step=grid_step, stop=grid_step * points)
-    (folder / "model.sp").write_text(deck)
+def circuit(folder, title, code, direct_codes):
+    name = "wiring_codes.spice" if direct_codes else "wiring.spice"
+    (folder / name).write_text(wiring(direct_codes))
+    return CIRCUIT.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                          cells=pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+                          root=ROOT, wiring=name, code=code)
 
 
-def simulate(folder):
-    """Runs the deck; its messages go apart from its output, so that they never split a value."""
-    with open(folder / "model.log", "w") as log, open(folder / "model.err", "w") as messages:
-        done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=messages)
-    text = (folder / "model.log").read_text(errors="replace")
-    lines = text.splitlines() + (folder / "model.err").read_text(errors="replace").splitlines()
+def codes_deck(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    steps = [CODE_STEP.format(code=code, **{f"b{bit}": vdd * ((code >> bit) & 1) for bit in range(6)})
+             for code in range(64)]
+    text = circuit(folder, "thr at every code", 0, True) + CODES.format(steps="".join(steps))
+    (folder / "codes.sp").write_text(text)
+    return "codes"
+
+
+def runs_deck(folder, code):
+    grid_step, points = 0.5e6, 2048
+    text = circuit(folder, f"block runs at code {code}", code, False)
+    text += RUNS.format(points=points, step=grid_step, stop=grid_step * points)
+    (folder / "model.sp").write_text(text)
+    return "model"
+
+
+def simulate(folder, name):
+    """Runs a deck; its messages go apart from its output, so that they never split a value."""
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as messages:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=messages)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    lines = text.splitlines() + (folder / f"{name}.err").read_text(errors="replace").splitlines()
     bad = [line for line in lines
            if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {folder}/model.log: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+        raise BenchError(f"ngspice failed in {folder}/{name}.log: {bad[0] if bad else 'exit ' + str(done.returncode)}")
     return text
+
+
+def run_code(codes_text):
+    """Thr at every code, and the code 8 under the lowest one that puts thr over the baseline."""
+    thresholds = np.array([scalars(codes_text, [f"thr_code_{code}"])[f"thr_code_{code}"] for code in range(64)])
+    shaped = np.array([scalars(codes_text, [f"shaped_code_{code}"])[f"shaped_code_{code}"] for code in range(64)])
+    if np.any(np.diff(thresholds) <= 0):
+        raise BenchError("thr does not rise with the code")
+    over = np.nonzero(thresholds > shaped)[0]
+    trip = int(over[0]) if over.size else 64
+    return thresholds, min(max(trip - CALIBRATION_MARGIN, 0), 63)
 
 
 def scalars(text, names):
@@ -187,28 +212,30 @@ def comparator_delay(pulse, fall):
     return float(time[hit[0]] - time[crossed[0]])
 
 
-def channel_from_runs(folder, text):
-    values = scalars(text, ["baseline", "dc_transimpedance", "a1_tran"])
+def channel_from_runs(folder):
+    """The model's channel from the logs and waveform files of the two decks in folder."""
+    if not (folder / "codes.log").is_file() or not (folder / "model.log").is_file():
+        raise BenchError(f"{folder} holds no model bench run")
+    thresholds, _ = run_code((folder / "codes.log").read_text(errors="replace"))
+    values = scalars((folder / "model.log").read_text(errors="replace"), ["baseline", "dc_transimpedance"])
     ac = measure.read_wrdata(folder / "ac.txt", ["z_real", "z_imag"])
     shaped = measure.read_wrdata(folder / "noise_shaped.txt", ["onoise_spectrum"])
     comparator = measure.read_wrdata(folder / "noise_comparator.txt", ["onoise_spectrum"])
     trips = measure.read_wrdata(folder / "trips.txt", ["v(shaped)", "v(thr)", "v(hit)"])
     pulse = measure.read_wrdata(folder / "pulse.txt", ["v(shaped)", "v(thr)", "v(hit)"])
-    thresholds = np.array([scalars(text, [f"thr_code_{code}"])[f"thr_code_{code}"] for code in range(64)])
-    if np.any(np.diff(thresholds) <= 0):
-        raise BenchError("thr does not rise with the code")
-    if not np.allclose(np.diff(shaped["frequency"]) * 0, 0) or not np.array_equal(shaped["frequency"], comparator["frequency"]):
+    if not np.array_equal(shaped["frequency"], comparator["frequency"]):
         raise BenchError("the two noise runs are on different grids")
+    grid = ac["frequency"][0] * np.arange(1, ac["frequency"].size + 1)
+    if not np.allclose(ac["frequency"], grid, rtol=1e-6):
+        raise BenchError("the .ac grid is not uniform from its first point")
+
     fall, rise = comparator_levels(trips)
     channel = Channel(frequency=ac["frequency"], transimpedance=ac["z_real"] + 1j * ac["z_imag"],
                       dc_transimpedance=values["dc_transimpedance"], noise_frequency=shaped["frequency"],
                       noise_shaped=shaped["onoise_spectrum"], noise_comparator=comparator["onoise_spectrum"],
                       baseline=values["baseline"], thresholds=thresholds, fall=fall, rise=rise,
                       delay=comparator_delay(pulse, fall))
-    grid = channel.frequency[0] * np.arange(1, channel.frequency.size + 1)
-    if not np.allclose(channel.frequency, grid, rtol=1e-6):
-        raise BenchError("the .ac grid is not uniform from its first point")
-    baseline, a1_tran = measure.pulse_peak(pulse["time"], pulse["v(shaped)"], (200e-9, 295e-9), (300e-9, 600e-9))
+    _, a1_tran = measure.pulse_peak(pulse["time"], pulse["v(shaped)"], (200e-9, 295e-9), (300e-9, 600e-9))
     return channel, a1_tran, pulse
 
 
@@ -234,8 +261,9 @@ def write_outputs(folder, channel, pulse, amplitudes, rates, depths, figures):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    write_deck(folder)
-    channel, a1_tran, pulse = channel_from_runs(folder, simulate(folder))
+    _, code = run_code(simulate(folder, codes_deck(folder)))
+    simulate(folder, runs_deck(folder, code))
+    channel, a1_tran, pulse = channel_from_runs(folder)
 
     rng = np.random.default_rng(SEED)
     a1 = channel.a1

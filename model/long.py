@@ -12,7 +12,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def record(folder, events, seconds, out):
-    channel, a1_tran, _ = bench.channel_from_runs(folder, (folder / "model.log").read_text())
+    channel, a1_tran, _ = bench.channel_from_runs(folder)
     rng = np.random.default_rng(bench.SEED)
     a1 = channel.a1
     amplitudes = records.spectrum(channel, rng, events, bench.SPECTRUM_PHOTONS)
