@@ -20,7 +20,8 @@ def read_wrdata(path, names):
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    text = path.read_text(errors="replace")
+    lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
         raise WaveformError(f"{path}: empty waveform file")
 
@@ -39,6 +40,8 @@ def read_wrdata(path, names):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}: the last row has no line end (truncated?)")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: a value is not finite")

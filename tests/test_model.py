@@ -173,10 +173,8 @@ def test_wrdata_refuses_bad_file(name, message):
         read_wrdata(CASES / name, TRAN)
 
 
-@pytest.mark.xfail(strict=True, reason="read_wrdata reads a last row cut inside its last number "
-                   "(2.0 for 2.00000000e-03) because it never checks that the file ends in a newline")
 def test_wrdata_refuses_row_cut_inside_a_number():
-    with pytest.raises(WaveformError):
+    with pytest.raises(WaveformError, match="no line end"):
         read_wrdata(CASES / "wrdata_cut_number.txt", TRAN)
 
 
