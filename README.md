@@ -112,6 +112,7 @@ make merged     # their extracted netlists with parallel fingers merged, which t
                 # run it after any layout change and before signoff sim by hand
 make test       # unit tests, the Icarus logic test, signoff run on each configuration, the pending list
 make crossings  # outside CI: each block's bench at the crossings, written to doc/crossings.rst
+make records    # outside CI: long spectra and count-rate records on the model, written to doc/model_records.rst
 ```
 
 `.ci/run` installs what the tests use and calls `make test`.
@@ -127,7 +128,8 @@ make crossings  # outside CI: each block's bench at the crossings, written to do
 | benches/blocks/ | block testbenches that run by hand with the kit's `.lib` line |
 | flow/ | the stock OpenROAD flow for the logic on sky130hd |
 | signoff/ | the channel's configuration and one for each drawn block, the locked limits and the pending list |
-| tests/ | pytest tests of the pulse matcher and the finger merge, the Icarus test of the logic, and the planted faults |
+| model/ | the Python model of the channel and its bench command |
+| tests/ | pytest tests of the pulse matcher, the finger merge and the model's measurements, the Icarus test of the logic, and the planted faults |
 | doc/ | the design review table and the design notes |
 
 ## Sensor model
@@ -141,3 +143,28 @@ its own instance with the avalanche of Cova's two-switch model (a photon switch 
 holds while the avalanche current exceeds 50 uA); the idle cells are one lumped branch. Breakdown
 moves 30 mV/C and the bench's bias supply tracks it. Every bench places 3 pF of pad, ESD and
 wiring capacitance at the anode.
+
+## Model
+
+The Python model (`model/`, numpy and scipy) gives what no transient can afford: the
+photoelectron spectrum over many events and the count rate against threshold. Its parameters come
+from block runs that the `model` bench makes at the corner that signoff gives, on the same netlists
+as every other bench:
+
+- thr at each of the 64 codes (DAC step and window), and the calibrated code 8 under the trip code;
+- the transimpedance from anode current to shaped, from .ac with the whole sensor at the anode, and
+  its value at 0 Hz from .tf;
+- the noise density at shaped and at shaped minus thr, from .noise;
+- the comparator's set and release levels (hysteresis) from a slow triangle of anode current, and
+  its delay from the one-photoelectron pulse.
+
+The sensor side is written as equations (`model/sensor.py`): the charge dV (C_d + C_q), the
+recovery R_q (C_d + C_q), and the nodal equations of the fired junction, the cathode and the idle
+cells that give the current into the held anode. The 1-photoelectron pulse is the inverse FFT of
+that current times the transimpedance. Photon statistics (`model/photons.py`) add Poisson
+illumination, dark counts, crosstalk to the four neighbours, afterpulses with the swing that their
+cell has regained, and a 3% cell-to-cell gain spread; each value cites its source document. The
+bench compares the model's A1 with a transistor 1-photoelectron pulse at the same corner
+(`model_a1`) and counts the separate peaks of a 20,000-event spectrum (`model_peaks`). Longer
+records (100,000-event spectra and 50 ms of dark counts at each corner) are `make records`, which
+writes `doc/model_records.rst`.
