@@ -14,9 +14,9 @@ from model.channel import CALIBRATION_MARGIN, Channel
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEED = 20261223
-SPECTRUM_EVENTS = 20000
+SPECTRUM_EVENTS = 50000
 SPECTRUM_PHOTONS = 7.0
-RATE_RECORD = 5e-3
+RATE_RECORD = 20e-3
 SHIFT_RATE = 2e6
 
 CIRCUIT = """medlar-pulse model bench: {title}

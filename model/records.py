@@ -46,6 +46,7 @@ def spectrum(channel, rng, events, mean_photons):
     time, pulse = channel.pulse()
     sensor = Sensor(rng, channel.cell)
     sigma = channel.sigma_shaped
+    a1 = channel.a1
     grid = np.arange(0.0, GATE, channel.step)
     amplitudes = np.empty(events)
     for index in range(events):
@@ -56,7 +57,7 @@ def spectrum(channel, rng, events, mean_photons):
                       for _ in range(dark)]
         parts = sensor.burst(primaries) if primaries else []
         if all(start == 0.0 for start, _ in parts):
-            depth = channel.a1 * sum(size for _, size in parts)
+            depth = a1 * sum(size for _, size in parts)
         else:
             depth = -float(np.min(superpose(time, pulse, parts, grid)))
         amplitudes[index] = depth + sigma * rng.standard_normal()

@@ -165,6 +165,6 @@ that current times the transimpedance. Photon statistics (`model/photons.py`) ad
 illumination, dark counts, crosstalk to the four neighbours, afterpulses with the swing that their
 cell has regained, and a 3% cell-to-cell gain spread; each value cites its source document. The
 bench compares the model's A1 with a transistor 1-photoelectron pulse at the same corner
-(`model_a1`) and counts the separate peaks of a 20,000-event spectrum (`model_peaks`). Longer
+(`model_a1`) and counts the separate peaks of a 50,000-event spectrum (`model_peaks`). Longer
 records (100,000-event spectra and 50 ms of dark counts at each corner) are `make records`, which
 writes `doc/model_records.rst`.
