@@ -359,3 +359,79 @@ samples (2.42 against 2.38 uA), and the small_compensation fault still caught (3
      - minor
      - The column holds the reviewer's figures with ``make merged`` (edge_over_a1 0.0293).
      - design notes
+
+Review of the model
+-------------------
+
+The Python model and its bench were reviewed by a reviewer who had no part in them, with the
+sources, the requirements' paragraph on the model and its two rows, the sensor bench model and the
+reference documents. The reviewer ran the model bench at tt and ff_hot on the schematic and worked
+the model's own functions on those runs in small scripts. The anode-current network, the inverse
+FFT's scaling, the noise records' scaling, the wrdata reader and the comparator-edge fit were
+found sound, and A1 agreed within 1.2 and 1.4 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ``model.peaks`` counted every peak with ten events in its bin, so the count followed the
+       number of events (14 peaks at 5,000 events, 21 at 80,000) and met 15 with ten times the
+       noise, where the 1-photoelectron peak had gone.
+     - high
+     - Peaks count only in a row from 1 photoelectron, each within 0.25 A1 of its number, and the
+       gates alternate between 3 and 10 mean photons, so the first and the fifteenth peaks both
+       hold hundreds of events. The 3 % gain spread is marked as an assumption.
+     - test_photoelectron_peaks_count_from_one_in_a_row; model_peaks
+   * - M2
+     - The model set the threshold 8 codes under the trip, the logic 9 (code 28 against 27 at
+       tt), and the block runs sat at a code chosen without the comparator's offset, from values
+       echoed to six digits.
+     - high
+     - One margin of 9, as the logic. The bench reads thr at every code at full precision, runs
+       the comparator at a first code, and runs the transimpedance, noise and pulse at the code
+       that the search would set with the measured set level.
+     - test_code_is_nine_under_the_trip_code; model bench
+   * - M3
+     - At a corner where the logic would raise cal_fault (trip 63 or under 9), the bench went on
+       with a clamped code and its rows could pass.
+     - medium
+     - The bench stops with an error there.
+     - test_calibration_code_faults_as_the_logic_does
+   * - M4
+     - count_ratio came from 585 dark pulses, about 4 % of Poisson scatter, printed to six digits.
+     - medium
+     - 20 ms of record (2,340 pulses) and its scatter printed beside it (count_ratio_sigma, 0.021).
+       The dark rate stays at its 25 C value, and the note on its source now says that the
+       temperature dependence exists only as a plot.
+     - model bench
+   * - M5
+     - shift_over_a1 (0.092) was the mean shift under 2 million photoelectrons a second, while
+       the rate bench's figure of that name is the shift between pulses (0.001).
+     - medium
+     - Renamed mean_shift_over_a1.
+     - model bench
+   * - M6
+     - The crosstalk probability for each neighbour assumed four neighbours for every cell, so
+       the array gave 17.5 % against the cited 18.6 %.
+     - low
+     - p is solved over the array with its edge and corner cells (0.0535).
+     - test_crosstalk_total_over_the_array_with_its_edges
+   * - M7
+     - A cell listed twice kept whichever firing came off its list first, so a photon at 0 ns was
+       lost to a dark pulse at 250 ns.
+     - low
+     - Firings are taken in time order, and a cell fires again with the swing it has regained.
+     - test_a_cell_fires_again_in_time_order_with_its_regained_swing
+   * - M8
+     - The afterpulse release time cited 40 ns where the source's table gives 60 ns for 30 um
+       SPADs; the pulse support of 400 ns left 1.6e-3 A1, and dark pulses up to 400 ns before
+       a gate were dropped.
+     - low
+     - 60 ns with the table cited; a support of 600 ns, and the lead before a gate equal to it.
+     - model bench

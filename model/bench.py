@@ -9,13 +9,13 @@ import sys
 
 import numpy as np
 
-from model import measure, records
-from model.channel import CALIBRATION_MARGIN, Channel
+from model import measure, photons, records
+from model.channel import CALIBRATION_MARGIN, Channel, trip_code
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEED = 20261223
 SPECTRUM_EVENTS = 50000
-SPECTRUM_PHOTONS = 7.0
+SPECTRUM_PHOTONS = (3.0, 10.0)
 RATE_RECORD = 20e-3
 SHIFT_RATE = 2e6
 
@@ -52,10 +52,9 @@ alter vcode3 dc = {b3}
 alter vcode4 dc = {b4}
 alter vcode5 dc = {b5}
 op
-let level = v(thr)
-let output = v(shaped)
-echo "thr_code_{code} = $&level"
-echo "shaped_code_{code} = $&output"
+let thr_code_{code} = v(thr)
+let shaped_code_{code} = v(shaped)
+print thr_code_{code} shaped_code_{code}
 """
 
 RUNS = """
@@ -68,11 +67,9 @@ op
 let baseline = v(shaped)
 let headroom = v(shaped) - v(thr)
 print baseline headroom
-set headroom = "$&headroom"
 tf v(shaped) Iin
 let dc_transimpedance = transfer_function
 print dc_transimpedance
-set transimpedance = "$&dc_transimpedance"
 
 * TRANSIMPEDANCE
 ac lin {points} {step} {stop}
@@ -96,7 +93,22 @@ let a1_tran = pulse_baseline - pulse_bottom
 print a1_tran
 wrdata pulse.txt v(shaped) v(thr) v(hit)
 
-* COMPARATOR TRIPS
+.endc
+.end
+"""
+
+
+TRIPS = """
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let headroom = v(shaped) - v(thr)
+set headroom = "$&headroom"
+tf v(shaped) Iin
+let dc_transimpedance = transfer_function
+set transimpedance = "$&dc_transimpedance"
+
 * A slow triangle of anode current moves shaped twice the headroom under thr and back.
 let ramp = 2*$headroom/abs($transimpedance)
 alterparam iramp = $&ramp
@@ -144,6 +156,11 @@ def codes_deck(folder):
     return "codes"
 
 
+def trips_deck(folder, code):
+    (folder / "trips.sp").write_text(circuit(folder, f"comparator trips at code {code}", code, False) + TRIPS)
+    return "trips"
+
+
 def runs_deck(folder, code):
     grid_step, points = 0.5e6, 2048
     text = circuit(folder, f"block runs at code {code}", code, False)
@@ -165,15 +182,21 @@ def simulate(folder, name):
     return text
 
 
-def run_code(codes_text):
-    """Thr at every code, and the code 8 under the lowest one that puts thr over the baseline."""
+def levels_at_codes(codes_text):
+    """thr and shaped at every code, from the DC run."""
     thresholds = np.array([scalars(codes_text, [f"thr_code_{code}"])[f"thr_code_{code}"] for code in range(64)])
     shaped = np.array([scalars(codes_text, [f"shaped_code_{code}"])[f"shaped_code_{code}"] for code in range(64)])
     if np.any(np.diff(thresholds) <= 0):
         raise BenchError("thr does not rise with the code")
-    over = np.nonzero(thresholds > shaped)[0]
-    trip = int(over[0]) if over.size else 64
-    return thresholds, min(max(trip - CALIBRATION_MARGIN, 0), 63)
+    return thresholds, shaped
+
+
+def calibration_code(thresholds, baseline, fall):
+    """The code that the search sets, or BenchError where the logic would raise cal_fault."""
+    trip = trip_code(thresholds, baseline, fall)
+    if trip is None or trip >= 63 or trip < CALIBRATION_MARGIN:
+        raise BenchError(f"the calibration would fault: trip code {trip}")
+    return trip - CALIBRATION_MARGIN
 
 
 def scalars(text, names):
@@ -214,9 +237,9 @@ def comparator_delay(pulse, fall):
 
 def channel_from_runs(folder):
     """The model's channel from the logs and waveform files of the two decks in folder."""
-    if not (folder / "codes.log").is_file() or not (folder / "model.log").is_file():
+    if not all((folder / f"{name}.log").is_file() for name in ("codes", "trips", "model")):
         raise BenchError(f"{folder} holds no model bench run")
-    thresholds, _ = run_code((folder / "codes.log").read_text(errors="replace"))
+    thresholds, _ = levels_at_codes((folder / "codes.log").read_text(errors="replace"))
     values = scalars((folder / "model.log").read_text(errors="replace"), ["baseline", "dc_transimpedance"])
     ac = measure.read_wrdata(folder / "ac.txt", ["z_real", "z_imag"])
     shaped = measure.read_wrdata(folder / "noise_shaped.txt", ["onoise_spectrum"])
@@ -261,8 +284,10 @@ def write_outputs(folder, channel, pulse, amplitudes, rates, depths, figures):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    _, code = run_code(simulate(folder, codes_deck(folder)))
-    simulate(folder, runs_deck(folder, code))
+    thresholds, shaped = levels_at_codes(simulate(folder, codes_deck(folder)))
+    simulate(folder, trips_deck(folder, calibration_code(thresholds, shaped[0], 0.0)))
+    fall, _ = comparator_levels(measure.read_wrdata(folder / "trips.txt", ["v(shaped)", "v(thr)", "v(hit)"]))
+    simulate(folder, runs_deck(folder, calibration_code(thresholds, shaped[0], fall)))
     channel, a1_tran, pulse = channel_from_runs(folder)
 
     rng = np.random.default_rng(SEED)
@@ -277,7 +302,7 @@ def main():
         "a1_model_mv": a1 * 1e3,
         "a1_tran_mv": a1_tran * 1e3,
         "a1_err_pct": measure.relative_error_pct(a1, a1_tran),
-        "peaks": int(np.count_nonzero(centres > 0.5)),
+        "peaks": measure.photoelectron_peaks(centres),
         "noise_mv": channel.sigma_shaped * 1e3,
         "snr_model": a1 / channel.sigma_shaped,
         "lsb_over_a1": channel.lsb / a1,
@@ -286,8 +311,9 @@ def main():
         "hysteresis_pe": channel.hysteresis / a1,
         "delay_ns": channel.delay * 1e9,
         "dark_kcps": dark * 1e-3,
-        "count_ratio": dark / records.Sensor(rng, channel.cell).stats.dark_rate,
-        "shift_over_a1": -channel.baseline_shift(SHIFT_RATE) / a1,
+        "count_ratio": dark / photons.Statistics().dark_rate,
+        "count_ratio_sigma": 1.0 / np.sqrt(photons.Statistics().dark_rate * RATE_RECORD),
+        "mean_shift_over_a1": -channel.baseline_shift(SHIFT_RATE) / a1,
     }
     write_outputs(folder, channel, pulse, amplitudes, rates, depths, figures)
     for name, value in figures.items():

@@ -7,7 +7,13 @@ import numpy as np
 from model.sensor import Array
 
 NOISE_BAND = (10e3, 500e6)   # the band of the .noise estimate
-CALIBRATION_MARGIN = 8       # codes between the trip code and the threshold code
+CALIBRATION_MARGIN = 9       # codes between the trip code and the threshold code, as the logic has it
+
+
+def trip_code(thresholds, baseline, fall):
+    """The lowest code at which hit is high on the baseline, as the search finds it, or None."""
+    high = np.nonzero(baseline - np.asarray(thresholds) < fall)[0]
+    return int(high[0]) if high.size else None
 
 
 @dataclass
@@ -109,12 +115,12 @@ class Channel:
 
     @property
     def trip_code(self):
-        """The lowest code at which hit is high on the baseline, as the search finds it."""
-        high = np.nonzero(self.baseline - self.thresholds < self.fall)[0]
-        return int(high[0]) if high.size else self.thresholds.size - 1
+        trip = trip_code(self.thresholds, self.baseline, self.fall)
+        return self.thresholds.size - 1 if trip is None else trip
 
     @property
     def code(self):
+        """The threshold code, clamped at 0 as the logic clamps it."""
         return max(self.trip_code - CALIBRATION_MARGIN, 0)
 
     def depth(self, code):

@@ -27,7 +27,7 @@ def record(folder, events, seconds, out):
     return {
         "a1_mv": a1 * 1e3,
         "a1_err_pct": measure.relative_error_pct(a1, a1_tran),
-        "peaks": int(np.count_nonzero(centres > 0.5)),
+        "peaks": measure.photoelectron_peaks(centres),
         "threshold_pe": channel.depth(channel.code) / a1,
         "count_ratio": rates[channel.code] / sensor_rate,
         "rate_1p5_ratio": float(np.interp(1.5, (depths / a1)[::-1], rates[::-1])) / sensor_rate,
@@ -61,7 +61,7 @@ def main():
         "",
         f"From the model bench runs in ``{runs}``, {arguments.events} gated events of the spectrum and",
         f"{arguments.seconds * 1e3:g} ms of dark count record at each corner. The threshold is the calibrated",
-        "one, 8 codes under the trip code. The ratios are counts over the sensor's dark rate",
+        "one, 9 codes under the trip code as the logic sets it. The ratios are counts over the sensor's dark rate",
         "(1.5 photoelectrons gives the crosstalk share).",
         "",
         ".. list-table::",

@@ -111,6 +111,18 @@ def spectrum_peaks(amplitudes, bin_width, valley_ratio=0.5, min_count=10):
     return centres[peaks], (edges, counts)
 
 
+def photoelectron_peaks(centres, tolerance=0.25):
+    """Separate peaks at 1, 2, 3 ... photoelectrons in a row, from peak centres in units of A1.
+
+    The count stops at the first number of photoelectrons with no peak within tolerance of it.
+    """
+    centres = np.asarray(centres, dtype=float)
+    count = 0
+    while np.any(np.abs(centres - (count + 1)) <= tolerance):
+        count += 1
+    return count
+
+
 # COUNTS
 def count_crossings(wave, depths, hysteresis):
     """Comparator counts of a falling waveform, one for each threshold depth under zero.

@@ -1,8 +1,11 @@
 """Photon statistics of the 16 x 16 sensor: illumination, dark counts, crosstalk, afterpulses."""
 
+import functools
+import heapq
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import optimize
 
 SIDE = 16
 CELLS = SIDE * SIDE
@@ -13,28 +16,30 @@ class Statistics:
     """Event rates and probabilities of the sensor at 6 V of excess bias.
 
     dark_rate: 117 kcps for the 30 um cells at 25 C (Planar CMOS analog SiPMs: design, modeling and
-    characterization, section IV.D and Table I). The model holds this value at every corner,
-    because that document gives no temperature dependence.
-    crosstalk: 18.6 %, the ratio of the dark rates at 1.5 and 0.5 photoelectrons (same document,
-    section IV.E and Table I). Each fired cell triggers each of its four neighbours with the
-    probability that gives this total, as in Novel single photon sensors for highly sensitive
-    fluorescence detection systems, section 5.4.
-    afterpulse: 1 %, the bound that CMOS SPADs with up to 500 um diameter and 55% detection efficiency
-    at 420 nm gives for SPADs of 50 um or less with 40 ns of hold-off or more (section 3.5). Our cells
-    recharge passively through R_q, so the model draws the release time from an exponential
-    with that 40 ns as its mean (an assumption), and an afterpulse carries the swing that its
-    cell has regained by then.
+    characterization, section IV.D and Table I). The model holds this value at every corner. CMOS
+    SPADs with up to 500 um diameter and 55% detection efficiency at 420 nm shows the dark count
+    rate against temperature (section 3.3), but only as a plot, so no slope is typed in here.
+    crosstalk: 18.6 %, the ratio of the dark rates at 1.5 and 0.5 photoelectrons (Planar CMOS
+    analog SiPMs, section IV.E and Table I). Each fired cell triggers each of its neighbours (four
+    inside the array, fewer at its edges) with one probability, as in Novel single photon sensors
+    for highly sensitive fluorescence detection systems, section 5.4, chosen so that the array's
+    average gives this total.
+    afterpulse: 1 %, at the 60 ns hold-off that CMOS SPADs with up to 500 um diameter gives for its
+    30 um SPADs at 6 V (Table 1 and section 3.5). Our cells recharge passively through R_q, so
+    the model draws the release time from an exponential with that 60 ns as its mean (an
+    assumption), and an afterpulse carries the swing that its cell has regained by then.
     """
 
     dark_rate: float = 117e3
     crosstalk: float = 0.186
     afterpulse: float = 0.01
-    release: float = 40e-9
+    release: float = 60e-9
 
-    @property
+    @functools.cached_property
     def neighbour(self):
-        """Probability of each of the four neighbours, from 1 - (1 - p)^4 = crosstalk."""
-        return 1.0 - (1.0 - self.crosstalk) ** 0.25
+        """Probability p for each neighbour, from the mean over cells of 1 - (1 - p)^k = crosstalk."""
+        counts = np.array([len(list(neighbours(cell))) for cell in range(CELLS)])
+        return optimize.brentq(lambda p: np.mean(1.0 - (1.0 - p) ** counts) - self.crosstalk, 0.0, 1.0)
 
 
 def neighbours(cell):
@@ -46,25 +51,25 @@ def neighbours(cell):
 
 
 def avalanche(rng, stats, primaries, recharge):
-    """Cells, times and swings (fractions of the full swing) of one burst of primary avalanches.
+    """Cells, times and swings (fractions of the full swing) of the avalanches that primaries set off.
 
-    primaries is a list of (cell, time). Crosstalk is prompt and spreads to neighbours that
-    have not fired; afterpulses follow each avalanche once at most.
+    primaries is a list of (cell, time). Firings are taken in time order: a cell that fires
+    again carries the swing that it has regained since its last avalanche, and crosstalk is
+    prompt to neighbours. Each avalanche has at most one afterpulse.
     """
-    fired = {}
-    queue = list(primaries)
+    queue = [(time, cell) for cell, time in primaries]
+    heapq.heapify(queue)
+    last, events = {}, []
     while queue:
-        cell, time = queue.pop()
-        if cell in fired:
+        time, cell = heapq.heappop(queue)
+        swing = 1.0 if cell not in last else float(recharge(time - last[cell]))
+        if swing <= 0.0:
             continue
-        fired[cell] = time
+        last[cell] = time
+        events.append((cell, time, swing))
         for other in neighbours(cell):
-            if other not in fired and rng.random() < stats.neighbour:
-                queue.append((other, time))
-
-    events = [(cell, time, 1.0) for cell, time in fired.items()]
-    for cell, time in fired.items():
+            if other not in last and rng.random() < stats.neighbour:
+                heapq.heappush(queue, (time, other))
         if rng.random() < stats.afterpulse:
-            delay = rng.exponential(stats.release)
-            events.append((cell, time + delay, float(recharge(delay))))
+            heapq.heappush(queue, (time + rng.exponential(stats.release), cell))
     return events

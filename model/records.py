@@ -5,8 +5,8 @@ import numpy as np
 from model import measure, photons
 
 GATE = 400e-9        # gate of the multichannel analyser (Planar CMOS analog SiPMs, section IV.B)
-LEAD = 300e-9        # dark pulses this long before a gate still reach into it
-SUPPORT = 400e-9     # a pulse has decayed past a thousandth of A1 by then
+SUPPORT = 600e-9     # a pulse has decayed under a thousandth of A1 by then
+LEAD = SUPPORT       # dark pulses this long before a gate still reach into it
 
 
 class Sensor:
@@ -41,7 +41,10 @@ def spectrum(channel, rng, events, mean_photons):
     """Peak amplitudes at shaped, in volts, of gated events under faint pulsed illumination.
 
     Each gate holds a Poisson number of photons at t = 0 on distinct random cells and the
-    dark pulses of its span. The analyser takes the deepest point of shaped in the gate.
+    dark pulses of its span. The gates take the mean numbers of photons in mean_photons in
+    turn, as a spectrum summed over two optical powers (Planar CMOS analog SiPMs, section IV.B,
+    Figure 11) fills both its first and its fifteenth peak. The analyser takes the deepest point
+    of shaped in the gate.
     """
     time, pulse = channel.pulse()
     sensor = Sensor(rng, channel.cell)
@@ -50,7 +53,7 @@ def spectrum(channel, rng, events, mean_photons):
     grid = np.arange(0.0, GATE, channel.step)
     amplitudes = np.empty(events)
     for index in range(events):
-        count = min(rng.poisson(mean_photons), photons.CELLS)
+        count = min(rng.poisson(mean_photons[index % len(mean_photons)]), photons.CELLS)
         primaries = [(cell, 0.0) for cell in rng.choice(photons.CELLS, count, replace=False)]
         dark = rng.poisson(sensor.stats.dark_rate * (GATE + LEAD))
         primaries += [(int(rng.integers(photons.CELLS)), float(rng.uniform(-LEAD, GATE)))

@@ -20,7 +20,7 @@ class Microcell:
     v_excess: float = 6.0
     r_avalanche: float = 1e3      # R_d of the avalanche branch
     i_quench: float = 49e-6       # the latch opens below 50 uA less its 1 uA hysteresis
-    gain_spread: float = 0.03     # rms, cell to cell
+    gain_spread: float = 0.03     # rms, cell to cell; assumed, the cited paper maps it but gives no figure
 
     @property
     def c_cell(self):

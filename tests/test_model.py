@@ -268,11 +268,11 @@ def test_rice_rate_of_flat_density():
 
 
 # CALIBRATED CODE
-def test_code_is_eight_under_the_trip_code():
-    # thr passes baseline less fall (0.795 V) between codes 29 and 30
+def test_code_is_nine_under_the_trip_code():
+    # thr passes baseline less fall (0.795 V) between codes 29 and 30; the logic's margin is 9
     channel = flat_channel()
     assert channel.trip_code == 30
-    assert channel.code == 22
+    assert channel.code == 21
     assert channel.depth(22) == pytest.approx(0.8 - 0.72 - 0.005)
     assert channel.hysteresis == pytest.approx(0.007)
 
@@ -281,3 +281,43 @@ def test_code_clamps_at_zero():
     channel = flat_channel(baseline=0.54)
     assert channel.trip_code == 4
     assert channel.code == 0
+
+
+# REVIEW CASES OF THE MODEL
+def test_photoelectron_peaks_count_from_one_in_a_row():
+    from model.measure import photoelectron_peaks
+    assert photoelectron_peaks([0.0, 1.02, 1.98, 3.1, 4.0]) == 4
+    assert photoelectron_peaks([0.0, 2.05, 3.0, 4.0]) == 0      # no 1-pe peak
+    assert photoelectron_peaks([1.0, 2.0, 4.0, 5.0]) == 2       # a merged third peak ends the row
+    assert photoelectron_peaks([]) == 0
+
+
+def test_calibration_code_faults_as_the_logic_does():
+    from model.bench import BenchError, calibration_code
+    thresholds = 0.5 + 0.01 * np.arange(64)
+    assert calibration_code(thresholds, 0.8, 0.005) == 21
+    for baseline in (0.49, 0.58, 1.2):  # trip at 0, at 8 and never
+        with pytest.raises(BenchError, match="calibration would fault"):
+            calibration_code(thresholds, baseline, 0.005)
+    with pytest.raises(BenchError):
+        calibration_code(thresholds, 1.125, 0.0)  # trip at 63
+
+
+def test_crosstalk_total_over_the_array_with_its_edges():
+    from model.photons import CELLS, Statistics, neighbours
+    statistics = Statistics()
+    counts = np.array([len(list(neighbours(cell))) for cell in range(CELLS)])
+    assert sorted(set(counts)) == [2, 3, 4]
+    total = np.mean(1.0 - (1.0 - statistics.neighbour) ** counts)
+    assert total == pytest.approx(0.186, abs=1e-6)
+    assert statistics.neighbour > 1.0 - (1.0 - 0.186) ** 0.25
+
+
+def test_a_cell_fires_again_in_time_order_with_its_regained_swing():
+    from model.photons import Statistics, avalanche
+    quiet = Statistics(crosstalk=1e-9, afterpulse=0.0)
+    cell = Microcell()
+    events = avalanche(np.random.default_rng(1), quiet, [(100, 2.5e-7), (100, 0.0)], cell.recharge)
+    assert [(index, time) for index, time, _ in events] == [(100, 0.0), (100, 2.5e-7)]
+    assert events[0][2] == 1.0
+    assert events[1][2] == pytest.approx(1.0 - np.exp(-2.5e-7 / cell.recovery))

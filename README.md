@@ -151,7 +151,7 @@ photoelectron spectrum over many events and the count rate against threshold. It
 from block runs that the `model` bench makes at the corner that signoff gives, on the same netlists
 as every other bench:
 
-- thr at each of the 64 codes (DAC step and window), and the calibrated code 8 under the trip code;
+- thr at each of the 64 codes (DAC step and window), and the calibrated code 9 under the trip code, as the logic sets it;
 - the transimpedance from anode current to shaped, from .ac with the whole sensor at the anode, and
   its value at 0 Hz from .tf;
 - the noise density at shaped and at shaped minus thr, from .noise;
