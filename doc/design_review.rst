@@ -406,9 +406,11 @@ found sound, and A1 agreed within 1.2 and 1.4 %.
    * - M4
      - count_ratio came from 585 dark pulses, about 4 % of Poisson scatter, printed to six digits.
      - medium
-     - 20 ms of record (2,340 pulses) and its scatter printed beside it (count_ratio_sigma, 0.021).
-       The dark rate stays at its 25 C value, and the note on its source now says that the
-       temperature dependence exists only as a plot.
+     - 20 ms of record (about 2,340 pulses), and count_ratio divides the counts by the primary
+       avalanches drawn in that record, so the scatter of the draw (3.6 % low with the bench's
+       seed) no longer enters it (0.996 at ff_hot, extracted). The dark rate stays at its 25 C
+       value, and the note on its source now says that the temperature dependence exists only
+       as a plot.
      - model bench
    * - M5
      - shift_over_a1 (0.092) was the mean shift under 2 million photoelectrons a second, while

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from model import measure, photons, records
+from model import measure, records
 from model.channel import CALIBRATION_MARGIN, Channel, trip_code
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -295,7 +295,7 @@ def main():
     amplitudes = records.spectrum(channel, rng, SPECTRUM_EVENTS, SPECTRUM_PHOTONS)
     centres, _ = measure.spectrum_peaks(amplitudes / a1, 0.05)
     codes = np.arange(channel.thresholds.size)
-    rates, depths = records.count_rate(channel, rng, RATE_RECORD, codes)
+    rates, depths, primaries = records.count_rate(channel, rng, RATE_RECORD, codes)
     dark = rates[channel.code]
 
     figures = {
@@ -311,8 +311,7 @@ def main():
         "hysteresis_pe": channel.hysteresis / a1,
         "delay_ns": channel.delay * 1e9,
         "dark_kcps": dark * 1e-3,
-        "count_ratio": dark / photons.Statistics().dark_rate,
-        "count_ratio_sigma": 1.0 / np.sqrt(photons.Statistics().dark_rate * RATE_RECORD),
+        "count_ratio": dark * RATE_RECORD / primaries,
         "mean_shift_over_a1": -channel.baseline_shift(SHIFT_RATE) / a1,
     }
     write_outputs(folder, channel, pulse, amplitudes, rates, depths, figures)

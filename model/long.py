@@ -17,13 +17,13 @@ def record(folder, events, seconds, out):
     a1 = channel.a1
     amplitudes = records.spectrum(channel, rng, events, bench.SPECTRUM_PHOTONS)
     centres, (edges, counts) = measure.spectrum_peaks(amplitudes / a1, 0.05)
-    rates, depths = records.count_rate(channel, rng, seconds, np.arange(channel.thresholds.size))
+    rates, depths, primaries = records.count_rate(channel, rng, seconds, np.arange(channel.thresholds.size))
     out.mkdir(parents=True, exist_ok=True)
     np.savetxt(out / "spectrum.csv", np.column_stack((0.5 * (edges[:-1] + edges[1:]), counts)),
                delimiter=",", header="amplitude_pe,events", comments="")
     np.savetxt(out / "rate.csv", np.column_stack((np.arange(depths.size), depths / a1, rates)),
                delimiter=",", header="code,depth_pe,counts_per_s", comments="")
-    sensor_rate = records.Sensor(rng, channel.cell).stats.dark_rate
+    sensor_rate = primaries / seconds
     return {
         "a1_mv": a1 * 1e3,
         "a1_err_pct": measure.relative_error_pct(a1, a1_tran),
@@ -61,8 +61,8 @@ def main():
         "",
         f"From the model bench runs in ``{runs}``, {arguments.events} gated events of the spectrum and",
         f"{arguments.seconds * 1e3:g} ms of dark count record at each corner. The threshold is the calibrated",
-        "one, 9 codes under the trip code as the logic sets it. The ratios are counts over the sensor's dark rate",
-        "(1.5 photoelectrons gives the crosstalk share).",
+        "one, 9 codes under the trip code as the logic sets it. The ratios are counts over the primary dark",
+        "avalanches of the record (1.5 photoelectrons gives the crosstalk share).",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -68,7 +68,8 @@ def spectrum(channel, rng, events, mean_photons):
 
 
 def count_rate(channel, rng, duration, codes):
-    """Dark counts a second at each code, over a record of the given duration.
+    """Dark counts a second at each code over a record of the given duration, the threshold
+    depths of the codes, and the number of primary dark avalanches in the record.
 
     Pulses that overlap are simulated together with noise from the .noise density; the quiet
     time between them adds Rice's rate of noise crossings.
@@ -102,4 +103,4 @@ def count_rate(channel, rng, duration, codes):
         counts += measure.count_crossings(wave, depths, channel.hysteresis)
         busy += grid[-1] - grid[0]
     quiet = max(duration - busy, 0.0)
-    return counts / duration + channel.crossing_rate(depths) * quiet / duration, depths
+    return counts / duration + channel.crossing_rate(depths) * quiet / duration, depths, primaries.size
