@@ -44,5 +44,16 @@ let a1_mv = peak[0]*1e3
 let peak15_mv = peak[14]*1e3
 let lowest_v = vecmin(v(shaped))
 print a1_mv peak15_mv lowest_v dev_pct_fs
+
+* PEAKS FOR THE DATASHEET
+* wrdata needs a scale as long as the peaks, so they are copied into a plot of their own.
+set wr_singlescale
+set wr_vecnames
+set peaks_plot = $curplot
+setplot new
+let photoelectrons = {$peaks_plot}.charge
+let peak_v = {$peaks_plot}.peak
+setscale photoelectrons
+wrdata linearity_peaks.txt peak_v
 .endc
 .end

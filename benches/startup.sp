@@ -45,5 +45,10 @@ if fault_level gt supply/2
   let spare_codes = 0
 end
 print code trip spare_codes
+
+* TRACE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt v(rst_n) v(cal_done) v(xchannel.shaped) v(xchannel.thr) v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 .endc
 .end
