@@ -1,7 +1,7 @@
 CONFIG  = signoff/medlar.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout merged events test unit logic signoff count plots pending crossings clean
+.PHONY: all rtl layout merged events test unit logic signoff count plots tables pending crossings clean
 
 all: rtl
 
@@ -76,8 +76,23 @@ count: rtl layout merged
 crossings: rtl layout merged
 	$(PYTHON) benches/crossings.py
 
-plots: count
-	$(PYTHON) doc/plots.py build/signoff/medlar.sim.count/spec/count/tt
+# DATASHEET
+# RUNS is one run root or several, each holding BENCH/CORNER folders, for example
+# RUNS="build/signoff/medlar.sim.model/spec build/signoff/medlar.sim.startup/spec" after signoff sim.
+# RUN names the runs in the captions and the results table, for example RUN="the CI run of DATE on
+# commit HASH".
+RUNS ?= build/signoff/medlar/spec
+BLOCKS = medlar_rcg medlar_shaper medlar_decap
+
+plots: layout
+	$(if $(RUN),,$(error RUN must name the runs, for example RUN="the CI run of DATE on commit HASH"))
+	$(PYTHON) doc/plots.py --run "$(RUN)" $(RUNS)
+	for cell in $(DRAWN); do $(PYTHON) doc/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+tables:
+	$(if $(RUN),,$(error RUN must name the runs, for example RUN="the CI run of DATE on commit HASH"))
+	$(PYTHON) doc/tables.py --run "$(RUN)" $(CONFIG)=build/signoff/medlar/spec/values.csv \
+	  $(foreach name,$(BLOCKS),signoff/$(name).toml=build/signoff/$(name)/spec/values.csv)
 
 clean:
 	rm -rf build
