@@ -90,6 +90,11 @@ def netlist_text(bench, label, spec):
     return " and ".join(kinds)
 
 
+def bench_of(row, benches):
+    name = row["figure"].split(".")[0]
+    return benches.get(name, {"name": name})
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="words naming the run, for the table's caption")
@@ -107,19 +112,24 @@ def main():
         rows, benches = load(config)
         found = collections.defaultdict(lambda: collections.defaultdict(list))
         netlists = collections.defaultdict(set)
+        by_row = {row["name"]: row for row in rows}
+        specs = []
         for values_path in sources.split(","):
             values_path = pathlib.Path(values_path)
-            spec = values_path.parent
+            specs.append(values_path.parent)
             with open(values_path, newline="") as handle:
                 records = list(csv.DictReader(handle))
-            by_row = {row["name"]: row for row in rows}
             for record in records:
                 corner = record["where"].split("/")[0].split(" ")[0]
                 found[record["row"]][corner].append(float(record["value"]))
-                row = by_row.get(record["row"])
-                if row is not None:
-                    bench = benches.get(row["figure"].split(".")[0], {"name": row["figure"].split(".")[0]})
-                    netlists[record["row"]].add(netlist_text(bench, record["netlist"], spec))
+                if record["row"] in by_row:
+                    bench = bench_of(by_row[record["row"]], benches)
+                    netlists[record["row"]].add(netlist_text(bench, record["netlist"], specs[-1]))
+
+        # A row whose runs gave no value still names what they simulated.
+        for row in rows:
+            if not netlists[row["name"]]:
+                netlists[row["name"]] = {text for spec in specs if (text := netlist_text(bench_of(row, benches), "", spec))}
 
         lines += [f"``{config}``", "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - Row", "     - Limit", *[f"     - {corner}" for corner in CORNERS],
