@@ -939,3 +939,67 @@ Calibration residual at ss_hot after the replica change
 - The replica change would leave cal_residual_corners and supply_move_up missed at ss_hot, rows
   that the cells without it meet, so it is held back and the temperature drift stays open in
   ``signoff/pending``. Both changes need the DAC step that follows A1 of the previous note first.
+
+Comparator without hysteresis (planted fault)
+---------------------------------------------
+
+The planted fault ``tests/faults/shared_steering.patch`` wires the drain of XMsteer2 in
+medlar_comp to fold1 instead of fold2. Both steering switches then sink the hysteresis current
+from fold1, so it becomes a fixed offset of the pair, which the calibration takes up, and the
+comparator is left with no hysteresis. The count and pair benches carry no noise in their
+transients, so there the comparator sets once on each pulse. In the model the noise at the
+comparator input crosses the threshold again on the slow tail of a pulse, and one dark pulse is
+counted more than once.
+
+The row model_count_ratio catches it. It holds the model's dark counts at the calibrated threshold
+to 0.9 to 1.1 times the sensor's 117 kcps. The 5 ms record holds about 585 dark pulses, so the
+figure resolves about 4 %. Note that the model's discriminator compares each 0.49 ns sample with
+the measured levels and has no delay of its own. It may count re-crossings that the comparator's
+7 to 12 ns delay would merge, so the faulted figure is an upper estimate.
+
+We ran the model bench at the five corners with and without the patch, on the schematic
+(``signoff sim signoff/medlar.toml model --schematic``) and with the drawn blocks after ``make
+layout merged`` (``signoff sim signoff/medlar.toml model``). The patch was applied to a copy of
+the project. The table gives the runs with the drawn blocks. ``signoff run signoff/medlar.toml
+--only faults`` then reported shared_steering caught by model_count_ratio (1.335 at ff_hot, two
+corners outside), beside the other two planted faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hysteresis_pe
+     - hysteresis_pe, fault
+     - count_ratio
+     - count_ratio, fault
+   * - tt
+     - 0.163
+     - 0.007
+     - 0.991
+     - 1.027
+   * - ss_cold
+     - 0.144
+     - 0.025
+     - 0.991
+     - 0.993
+   * - ss_hot
+     - 0.172
+     - 0.023
+     - 0.991
+     - 0.991
+   * - ff_cold
+     - 0.148
+     - -0.019
+     - 0.991
+     - 1.186 (missed)
+   * - ff_hot
+     - 0.168
+     - -0.035
+     - 0.991
+     - 1.335 (missed)
+
+- On the schematic the healthy count_ratio is also 0.991 at every corner, and under the fault it
+  reads 1.050, 1.000, 0.995, 1.327 and 1.458 at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+- The fast corners miss because the noise at the comparator input is largest there against A1
+  (0.019 and 0.021 A1, against 0.016 to 0.018 A1 at the others), and the measured hysteresis
+  turns slightly negative.
