@@ -947,9 +947,10 @@ The planted fault ``tests/faults/shared_steering.patch`` wires the drain of XMst
 medlar_comp to fold1 instead of fold2. Both steering switches then sink the hysteresis current
 from fold1, so it becomes a fixed offset of the pair, which the calibration takes up, and the
 comparator is left with no hysteresis. The count and pair benches carry no noise in their
-transients, so there the comparator sets once on each pulse. In the model the noise at the
-comparator input crosses the threshold again on the slow tail of a pulse, and one dark pulse is
-counted more than once.
+transients, and under the fault they still met their rows with the drawn blocks (``signoff sim
+signoff/medlar.toml count --corner ff_cold,ff_hot``, 16 pulses for 16 events at both, and ``pair
+--corner ff_hot``, 2 pulses). In the model the noise at the comparator input crosses the
+threshold again on the slow tail of a pulse, and one dark pulse is counted more than once.
 
 The row model_count_ratio catches it. It holds the model's dark counts at the calibrated threshold
 to 0.9 to 1.1 times the sensor's 117 kcps. The 5 ms record holds about 585 dark pulses, so the
@@ -1000,6 +1001,8 @@ corners outside), beside the other two planted faults.
 
 - On the schematic the healthy count_ratio is also 0.991 at every corner, and under the fault it
   reads 1.050, 1.000, 0.995, 1.327 and 1.458 at tt, ss_cold, ss_hot, ff_cold and ff_hot.
-- The fast corners miss because the noise at the comparator input is largest there against A1
-  (0.019 and 0.021 A1, against 0.016 to 0.018 A1 at the others), and the measured hysteresis
-  turns slightly negative.
+- The two corners that miss are those where the noise at the comparator input is largest against
+  A1 (0.019 and 0.021 A1, against 0.016 to 0.018 A1 at the others), and where the measured
+  hysteresis under the fault turns slightly negative.
+- The calibrated depth does not move under the fault (threshold_pe 0.425 against 0.422 at tt),
+  so the extra counts come from the missing hysteresis alone.
