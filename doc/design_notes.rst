@@ -963,7 +963,77 @@ Model bench runs at the calibrated code
 - Run: the model bench at the five corners on the schematic. With thr at a fixed code 24, as the
   pulse bench has it, the comparator run at ff_cold gave no edge of hit (thr already over the
   baseline) and the pulse at ss_hot never reached the set level.
-- Fix: the bench first steps thr through every code at DC, then runs everything else 8 codes
-  under the lowest code that puts thr over the baseline, where the calibration leaves it.
+- Fix: the bench first steps thr through every code at DC, then runs everything else at the
+  code where the calibration leaves thr. After the model's review (M2 in the design review) that
+  is 9 codes under the trip code, as the logic has it, with the trip found from the comparator's
+  set level, which a first comparator run measures.
 - ngspice's notes on gmin stepping went to the same file as the printed values and split one of
   them at ss_cold; the bench now keeps ngspice's messages in a file of their own.
+
+Comparator without hysteresis (planted fault)
+---------------------------------------------
+
+The planted fault ``tests/faults/shared_steering.patch`` wires the drain of XMsteer2 in
+medlar_comp to fold1 instead of fold2. Both steering switches then sink the hysteresis current
+from fold1, so it becomes a fixed offset of the pair, which the calibration takes up, and the
+comparator is left with no hysteresis. The count and pair benches carry no noise in their
+transients, and under the fault they still met their rows with the drawn blocks (``signoff sim
+signoff/medlar.toml count --corner ff_cold,ff_hot``, 16 pulses for 16 events at both, and ``pair
+--corner ff_hot``, 2 pulses). In the model the noise at the comparator input crosses the
+threshold again on the slow tail of a pulse, and one dark pulse is counted more than once.
+
+The row model_count_ratio catches it. It holds the model's dark counts at the calibrated threshold
+to 0.9 to 1.1 times the primary dark avalanches of the record. The runs in the table were made
+with a 5 ms record and a ratio over the sensor's 117 kcps (the model before its review); the
+record is now 20 ms and the ratio is taken over the avalanches drawn. Note that the model's discriminator compares each 0.49 ns sample with
+the measured levels and has no delay of its own. It may count re-crossings that the comparator's
+7 to 12 ns delay would merge, so the faulted figure is an upper estimate.
+
+We ran the model bench at the five corners with and without the patch, on the schematic
+(``signoff sim signoff/medlar.toml model --schematic``) and with the drawn blocks after ``make
+layout merged`` (``signoff sim signoff/medlar.toml model``). The patch was applied to a copy of
+the project. The table gives the runs with the drawn blocks. ``signoff run signoff/medlar.toml
+--only faults`` then reported shared_steering caught by model_count_ratio (1.335 at ff_hot, two
+corners outside), beside the other two planted faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hysteresis_pe
+     - hysteresis_pe, fault
+     - count_ratio
+     - count_ratio, fault
+   * - tt
+     - 0.163
+     - 0.007
+     - 0.991
+     - 1.027
+   * - ss_cold
+     - 0.144
+     - 0.025
+     - 0.991
+     - 0.993
+   * - ss_hot
+     - 0.172
+     - 0.023
+     - 0.991
+     - 0.991
+   * - ff_cold
+     - 0.148
+     - -0.019
+     - 0.991
+     - 1.186 (missed)
+   * - ff_hot
+     - 0.168
+     - -0.035
+     - 0.991
+     - 1.335 (missed)
+
+- On the schematic the healthy count_ratio is also 0.991 at every corner, and under the fault it
+  reads 1.050, 1.000, 0.995, 1.327 and 1.458 at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+- The two corners that miss are those where the noise at the comparator input is largest against
+  A1 (0.019 and 0.021 A1, against 0.016 to 0.018 A1 at the others), and where the measured
+  hysteresis under the fault turns slightly negative.
+- The calibrated depth does not move under the fault (threshold_pe 0.425 against 0.422 at tt),
+  so the extra counts come from the missing hysteresis alone.
