@@ -82,7 +82,8 @@ CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 records: rtl layout merged
 	signoff sim -j 5 $(CONFIG) model --corner $(CORNERS)
-	$(PYTHON) -m model.long build/signoff/medlar.sim.model/spec/model
+	$(PYTHON) -m model.long build/signoff/medlar.sim.model/spec/model \
+	  --run "make records on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # DATASHEET
 # RUNS is one run root or several, each holding BENCH/CORNER folders, for example

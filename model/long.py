@@ -41,6 +41,7 @@ def main():
     parser.add_argument("--seconds", type=float, default=0.05)
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--table", default="doc/model_records.rst")
+    parser.add_argument("--run", default="", help="words that name the runs, for the table")
     arguments = parser.parse_args()
     runs = pathlib.Path(arguments.runs)
 
@@ -59,7 +60,8 @@ def main():
         "Long records on the model",
         "=========================",
         "",
-        f"From the model bench runs in ``{runs}``, {arguments.events} gated events of the spectrum and",
+        f"From the model bench runs in ``{runs}`` ({arguments.run or 'runs not named'}), drawn blocks",
+        f"extracted and the other blocks as schematics, {arguments.events} gated events of the spectrum and",
         f"{arguments.seconds * 1e3:g} ms of dark count record at each corner. The threshold is the calibrated",
         "one, 9 codes under the trip code as the logic sets it. The ratios are counts over the primary dark",
         "avalanches of the record (1.5 photoelectrons gives the crosstalk share).",
