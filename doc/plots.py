@@ -5,7 +5,6 @@ import argparse
 import csv
 import json
 import pathlib
-import re
 import sys
 
 import matplotlib
@@ -17,10 +16,10 @@ import numpy as np  # noqa: E402
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from model.measure import WaveformError, read_wrdata  # noqa: E402
+from tables import run_netlist  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
-DRAWN = ["medlar_rcg", "medlar_shaper", "medlar_decap"]
 DPI = 90
 PHOTON_TIME = 300e-9
 CLOCK_PERIOD = 100e-9
@@ -57,13 +56,7 @@ class Runs:
 
     def netlist(self, bench, corner):
         """Which drawn blocks the run simulated extracted, from the cells that signoff handed it."""
-        text = self.file(bench, corner, "cells.spice").read_text(errors="replace")
-        extracted = [cell for cell in DRAWN if re.search(rf"^\* {cell}, extracted by ", text, re.M)]
-        if not extracted:
-            return "schematic"
-        if extracted == DRAWN:
-            return "drawn blocks extracted"
-        return ", ".join(extracted) + " extracted"
+        return run_netlist(self.file(bench, corner, "cells.spice").parent)
 
     def describe(self, bench, corners):
         """Words for a title: the bench, the command, the netlist and the corners."""
