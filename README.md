@@ -113,6 +113,8 @@ make merged     # their extracted netlists with parallel fingers merged, which t
 make test       # unit tests, the Icarus logic test, signoff run on each configuration, the pending list
 make crossings  # outside CI: each block's bench at the crossings, written to doc/crossings.rst
 make records    # outside CI: long spectra and count-rate records on the model, written to doc/model_records.rst
+make plots tables RUN="the CI run of DATE on commit HASH"
+                # the datasheet's plots and electrical table from the runs that signoff run left in build/signoff/
 ```
 
 `.ci/run` installs what the tests use and calls `make test`.
