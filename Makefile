@@ -76,13 +76,16 @@ count: rtl layout merged
 crossings: rtl layout merged
 	$(PYTHON) benches/crossings.py
 
-# Long spectra and count-rate records on the model, from model bench runs at the five corners.
-# doc/model_records.rst keeps the table, failed corners too.
+# Long records on the model, from model bench runs at the five corners and five supplies:
+# spectra, count rates and linearity at each corner's own supply, the calibration at every supply.
+# doc/model_records.rst keeps the tables, failed runs too: signoff sim's own exit is not final
+# here, since model/long.py enters each run that left no figures as failed and then exits non-zero.
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+SUPPLIES = 1.62,1.71,1.8,1.89,1.98
 
 records: rtl layout merged
-	signoff sim -j 5 $(CONFIG) model --corner $(CORNERS)
-	$(PYTHON) -m model.long build/signoff/medlar.sim.model/spec/model \
+	-signoff sim -j 5 $(CONFIG) model --corner $(CORNERS) --at vdd=$(SUPPLIES)
+	$(PYTHON) -m model.long build/signoff/medlar.sim.model/spec/model --supplies $(SUPPLIES) \
 	  --run "make records on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # DATASHEET

@@ -272,7 +272,7 @@ def write_outputs(folder, channel, pulse, amplitudes, rates, depths, figures):
     np.savetxt(folder / "rate.csv", np.column_stack((np.arange(depths.size), depths / channel.a1, rates)),
                delimiter=",", header="code,depth_pe,counts_per_s", comments="")
     parameters = {
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": float(os.environ["SIGNOFF_VDD"]),
         "baseline_v": channel.baseline, "dc_transimpedance_ohm": channel.dc_transimpedance,
         "a1_v": channel.a1, "sigma_shaped_v": channel.sigma_shaped, "sigma_comparator_v": channel.sigma_comparator,
         "fall_v": channel.fall, "rise_v": channel.rise, "delay_s": channel.delay,

@@ -79,6 +79,17 @@ def worst(values, sense):
     return key, values[key]
 
 
+# LINEARITY
+def line_deviation_pct(charge, peak):
+    """Largest distance of the peaks from their least-squares straight line, in percent of the
+    largest peak, as the linearity bench measures it on the transistors."""
+    charge, peak = np.asarray(charge, dtype=float), np.asarray(peak, dtype=float)
+    if charge.size < 3 or charge.size != peak.size:
+        raise ValueError("a straight-line fit needs three or more pairs of equal length")
+    slope, offset = np.polyfit(charge, peak, 1)
+    return float(np.max(np.abs(peak - (offset + slope * charge))) / np.max(peak) * 100.0)
+
+
 # SPECTRA
 def spectrum_peaks(amplitudes, bin_width, valley_ratio=0.5, min_count=10):
     """Positions of the separate peaks of a histogram of amplitudes.

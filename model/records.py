@@ -59,12 +59,16 @@ def spectrum(channel, rng, events, mean_photons):
         primaries += [(int(rng.integers(photons.CELLS)), float(rng.uniform(-LEAD, GATE)))
                       for _ in range(dark)]
         parts = sensor.burst(primaries) if primaries else []
-        if all(start == 0.0 for start, _ in parts):
-            depth = a1 * sum(size for _, size in parts)
-        else:
-            depth = -float(np.min(superpose(time, pulse, parts, grid)))
-        amplitudes[index] = depth + sigma * rng.standard_normal()
+        amplitudes[index] = deepest(parts, a1, time, pulse, grid) + sigma * rng.standard_normal()
     return amplitudes
+
+
+def deepest(parts, a1, time, pulse, grid):
+    """Deepest point under the baseline of the pulses in parts on grid: A1 times their sum where
+    they all start at t = 0, else the superposed waveform's minimum."""
+    if all(start == 0.0 for start, _ in parts):
+        return a1 * sum(size for _, size in parts)
+    return -float(np.min(superpose(time, pulse, parts, grid)))
 
 
 def count_rate(channel, rng, duration, codes):
@@ -104,3 +108,27 @@ def count_rate(channel, rng, duration, codes):
         busy += grid[-1] - grid[0]
     quiet = max(duration - busy, 0.0)
     return counts / duration + channel.crossing_rate(depths) * quiet / duration, depths, primaries.size
+
+
+def linearity(channel, rng, events, counts):
+    """Mean and rms peak amplitude at shaped, in volts, for each number of photons in counts.
+
+    Each event puts that many photons at t = 0 on distinct random cells, with no dark pulses;
+    crosstalk fires neighbours at once, but never a cell that has fired, afterpulses follow as
+    in the spectrum, and the cell gains are a fixed map.
+    The channel is the small-signal one, so these records hold the sensor's share of the
+    linearity; the channel's own large-signal share is the transistors' linearity bench.
+    """
+    time, pulse = channel.pulse()
+    sensor = Sensor(rng, channel.cell)
+    a1, sigma = channel.a1, channel.sigma_shaped
+    grid = np.arange(0.0, GATE, channel.step)
+    means, spreads = np.empty(len(counts)), np.empty(len(counts))
+    for row, count in enumerate(counts):
+        peaks = np.empty(events)
+        for index in range(events):
+            cells = rng.choice(photons.CELLS, count, replace=False)
+            parts = sensor.burst([(int(cell), 0.0) for cell in cells])
+            peaks[index] = deepest(parts, a1, time, pulse, grid) + sigma * rng.standard_normal()
+        means[row], spreads[row] = peaks.mean(), peaks.std()
+    return means, spreads

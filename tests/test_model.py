@@ -8,8 +8,8 @@ from scipy import stats
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.channel import Channel  # noqa: E402
-from model.measure import (WaveformError, count_crossings, pulse_peak, read_wrdata,  # noqa: E402
-                           relative_error_pct, spectrum_peaks, worst)
+from model.measure import (WaveformError, count_crossings, line_deviation_pct, pulse_peak,  # noqa: E402
+                           read_wrdata, relative_error_pct, spectrum_peaks, worst)
 from model.sensor import Array, Microcell  # noqa: E402
 
 CASES = ROOT / "tests/cases"
@@ -139,6 +139,25 @@ def test_relative_error_is_a_magnitude_of_the_reference():
     assert relative_error_pct(-0.021, -0.020) == pytest.approx(5.0)
     with pytest.raises(ValueError):
         relative_error_pct(1.0, 0.0)
+
+
+# LINEARITY
+def test_line_deviation_of_one_raised_peak():
+    """Peaks 2n for n = 1 to 15 with the 8th raised by 1.5: the point sits at the mean of n, so the
+    slope holds, the line rises by 1.5/15 and the raised peak stays 1.4 above it; 1.4 of 30 is
+    4.667% of full scale."""
+    charge = np.arange(1, 16)
+    peak = 2.0 * charge
+    peak[7] += 1.5
+    assert line_deviation_pct(charge, peak) == pytest.approx(1.4 / 30 * 100)
+    assert line_deviation_pct(charge, 2.0 * charge + 0.3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_deviation_needs_three_pairs():
+    with pytest.raises(ValueError):
+        line_deviation_pct([1, 2], [1, 2])
+    with pytest.raises(ValueError):
+        line_deviation_pct([1, 2, 3], [1, 2])
 
 
 # WRDATA FILES

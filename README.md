@@ -112,7 +112,7 @@ make merged     # their extracted netlists with parallel fingers merged, which t
                 # run it after any layout change and before signoff sim by hand
 make test       # unit tests, the Icarus logic test, signoff run on each configuration, the pending list
 make crossings  # outside CI: each block's bench at the crossings, written to doc/crossings.rst
-make records    # outside CI: long spectra and count-rate records on the model, written to doc/model_records.rst
+make records    # outside CI: long spectra, count rates, linearity and calibration over supplies on the model, written to doc/model_records.rst
 make plots tables RUN="the CI run of DATE on commit HASH"
                 # the datasheet's plots and electrical table from the runs that signoff run left in build/signoff/
 ```
@@ -168,5 +168,7 @@ illumination, dark counts, crosstalk to the four neighbours, afterpulses with th
 cell has regained, and a 3% cell-to-cell gain spread; each value cites its source document. The
 bench compares the model's A1 with a transistor 1-photoelectron pulse at the same corner
 (`model_a1`) and counts the separate peaks of a 50,000-event spectrum (`model_peaks`). Longer
-records (100,000-event spectra and 50 ms of dark counts at each corner) are `make records`, which
-writes `doc/model_records.rst`.
+records are `make records`, which runs the model bench at the five corners and at five supplies
+from 1.62 to 1.98 V and writes `doc/model_records.rst`: 100,000-event spectra, 50 ms of dark
+counts and the linearity from 1 to 15 photons with the sensor's statistics at each corner's own
+supply, and the calibration (trip code, code, threshold, count ratio) at every supply.
