@@ -169,7 +169,9 @@ def main():
         "on the transistors. The model's channel is the small-signal one, so this record holds the",
         "sensor's share of the linearity (crosstalk that finds its neighbour already fired); the channel's",
         "own large-signal share is the transistors' linearity row. The last column is the sampling error",
-        "of one mean, against which the deviation can be read.",
+        "of one mean, against which the deviation can be read. In units of A1 the corners differ only",
+        "through the noise and the pulse's shape under afterpulses, since the draws of the sensor use one",
+        "seed at every corner, so equal rows are what the model gives, not a copied row.",
         "",
     ]
     lines += list_table(["Corner", "Deviation (% of full scale)", "Mean at 15 photons over 15 A1",
