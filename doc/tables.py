@@ -41,12 +41,15 @@ def figure_text(values):
 
 
 def margin(row, value):
-    """Distance to the nearer limit, in units of that limit (negative when the row is missed)."""
+    """Distance to the nearer limit (negative when the row is missed), in units of the limit; a row
+    with two limits takes one scale for both, so that the nearer limit wins in the row's own unit."""
+    limits = [abs(row[side]) for side in ("min", "max") if side in row]
+    scale = max(limits + [1.0])
     margins = []
     if "min" in row:
-        margins.append((value - row["min"]) / max(abs(row["min"]), 1.0))
+        margins.append((value - row["min"]) / scale)
     if "max" in row:
-        margins.append((row["max"] - value) / max(abs(row["max"]), 1.0))
+        margins.append((row["max"] - value) / scale)
     return min(margins)
 
 

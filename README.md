@@ -49,8 +49,9 @@ cycles to finish (8 us at 10 MHz).
 ## Results
 
 The figures below come from the `signoff run` of the CI run of 2026-12-23 on a clean clone of
-commit 3078fd1 (`.ci/run`, 8 cores, 24.7 minutes, SIGNOFF OPEN for signoff/medlar.toml with
-every miss listed, SIGNOFF PASS for the three drawn blocks). The input stage, the shaper and the
+commit 1566bb6 (`.ci/run` with an empty HOME, 8 cores, 1303 s or 21.7 minutes as the CI log
+prints it, SIGNOFF OPEN for signoff/medlar.toml with its two supply rows listed in
+`signoff/pending`, SIGNOFF PASS for the three drawn blocks, all four planted faults caught). The input stage, the shaper and the
 decoupling block are drawn, and every channel bench simulates their extracted netlists
 (capacitance only, Magic's extraction with parallel fingers merged), with the bias tree, the
 comparator and the DAC as schematics; signoff labels such rows schematic because some blocks
@@ -68,7 +69,8 @@ gives every row at every corner.
 | cal_residual (% of A1, 16 mismatch samples) | 10 or less | 0.03 to 5.68 | tt only | calres |
 | cal_uncalibrated (stretch) | printed | 2.1 to 54.5 | tt only | calres |
 | cal_time | 10 us or less | 7.90 us | 7.99 us at ff_cold | startup |
-| model_a1, model_peaks | 5% or less, 15 peaks | not built | | model |
+| model_a1 (model's A1 against the transistors', same corner) | 5% or less | 2.10% | 2.45% at ff_cold | model |
+| model_peaks (stretch, separate peaks of the model's spectrum) | 15 or more | 25 | 24 at ss_cold and ff_hot | model |
 | input_standing | 340 uA or more | 453 uA | 449 uA at ss_cold | linearity |
 | input_loop_pm (worst of 1 pF, 5 pF pad and M1 at 110 uA) | 45 deg or more | 60.7 deg | 56.3 deg at ff_cold | loop |
 | dac_step (largest step over A1) | 0.1 or less | 0.059 | 0.064 at ss_cold and ss_hot | dac |
@@ -93,8 +95,12 @@ The project's own rows, from the same run:
 | pair_unmatched, count_unmatched | 0 | 0, 0 | 0 at every corner | pair, count |
 | rate_shift (stretch, baseline shift between pulses at 2 Mpe/s, over A1) | printed | 0.001 | | rate |
 | decap_capacitance (vdd to vss at 1 MHz, signoff/medlar_decap.toml) | 200 pF or more | 206.0 pF | 204.0 pF at ss_hot | decap |
+| model_count_ratio (dark counts at the calibrated code over the primary dark avalanches, model) | 0.9 to 1.1 | 0.997 | 0.996 at ff_hot | model |
 
-Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The
+The model rows are computed by the model from block runs on the same netlists (drawn blocks
+extracted, the others as schematics). Rows that are not met or not built yet stand in
+`signoff/pending`, which CI prints. The long records on the model (`make records`, outside CI)
+are in `doc/model_records.rst`, from runs on commit 7e119e7. The
 crossings run (`make crossings`, outside CI) is in `doc/crossings.rst`; it was made before the
 merged netlists.
 
