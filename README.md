@@ -49,7 +49,7 @@ cycles to finish (8 us at 10 MHz).
 ## Results
 
 The figures below come from the `signoff run` of the CI run of 2026-12-23 on a clean clone of
-commit 1566bb6 (`.ci/run` with an empty HOME, 8 cores, 1303 s or 21.7 minutes as the CI log
+commit fa3f529 (`.ci/run` with an empty HOME, 8 cores, 1312 s or 21.9 minutes as the CI log
 prints it, SIGNOFF OPEN for signoff/medlar.toml with its two supply rows listed in
 `signoff/pending`, SIGNOFF PASS for the three drawn blocks, all four planted faults caught). The input stage, the shaper and the
 decoupling block are drawn, and every channel bench simulates their extracted netlists
