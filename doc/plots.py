@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from model.measure import WaveformError, read_wrdata  # noqa: E402
+from model.measure import WaveformError, line_fit, read_wrdata  # noqa: E402
 from tables import run_netlist  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -116,8 +116,7 @@ def linearity(runs):
     for corner in CORNERS:
         peaks = wrdata(runs.file("linearity", corner, "linearity_peaks.txt"), ["peak_v"])
         charge, peak = peaks["photoelectrons"], peaks["peak_v"] * 1e3
-        slope, offset = np.polyfit(charge, peak, 1)
-        deviation = 100 * (peak - (offset + slope * charge)) / peak.max()
+        slope, offset, deviation = line_fit(charge, peak)
         top.plot(charge, peak, "o", markersize=3, color=COLOURS[corner], label=corner)
         top.plot(charge, offset + slope * charge, linewidth=0.7, color=COLOURS[corner])
         bottom.plot(charge, deviation, "o-", markersize=3, linewidth=0.7, color=COLOURS[corner])

@@ -80,14 +80,20 @@ def worst(values, sense):
 
 
 # LINEARITY
-def line_deviation_pct(charge, peak):
-    """Largest distance of the peaks from their least-squares straight line, in percent of the
-    largest peak, as the linearity bench measures it on the transistors."""
+def line_fit(charge, peak):
+    """Least-squares straight line of the peaks, and each peak's signed distance from it in
+    percent of the largest peak: (slope, offset, deviations)."""
     charge, peak = np.asarray(charge, dtype=float), np.asarray(peak, dtype=float)
     if charge.size < 3 or charge.size != peak.size:
         raise ValueError("a straight-line fit needs three or more pairs of equal length")
     slope, offset = np.polyfit(charge, peak, 1)
-    return float(np.max(np.abs(peak - (offset + slope * charge))) / np.max(peak) * 100.0)
+    return slope, offset, (peak - (offset + slope * charge)) / np.max(peak) * 100.0
+
+
+def line_deviation_pct(charge, peak):
+    """Largest distance of the peaks from their straight line, in percent of the largest peak,
+    as the linearity bench measures it on the transistors."""
+    return float(np.max(np.abs(line_fit(charge, peak)[2])))
 
 
 # SPECTRA
