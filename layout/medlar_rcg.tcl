@@ -184,26 +184,18 @@ foreach i {6 9} {
 rect m1 [expr {$x(6) - 0.5}] [expr {$ry + 6.2}] [expr {$x(9) + 0.5}] [expr {$ry + 6.7}]
 
 # TAIL MIRROR
-# One row of 18 um fingers at a common pitch: Dl T11 R1 T23 R1 T11 Dr, where T is the
-# 22.5 x tail, R a finger of the reference and D a shorted dummy. The pattern is symmetric
+# One continuous diffusion of 55 fingers at one pitch: D D T11 d R d T23 d R d T11 D D, where
+# T is the 22.5 x tail, R a finger of the reference and D, d dummies with their gates on vss.
+# Every active finger then sits inside the same long diffusion, so the diffusion-length
+# stress is the same on both sides of the mirror. The d fingers keep the reference stripes
+# apart from the tail's and stand in the schematic as off devices. The pattern is symmetric
 # about the middle of the row.
 set tp [pitch 1.5]
 set ty 26.5
 for {set g 0} {$g < 56} {incr g} {
     set s($g) [expr {2.5 + $g * $tp}]
 }
-proc tail_unit {first nf} {
-    global s ty
-    set last [expr {$first + $nf}]
-    mos sky130_fd_pr__nfet_01v8 [expr {($s($first) + $s($last)) / 2.0}] $ty 18 1.5 $nf
-}
-tail_unit 0 1
-tail_unit 2 11
-tail_unit 14 1
-tail_unit 16 23
-tail_unit 40 1
-tail_unit 42 11
-tail_unit 54 1
+mos sky130_fd_pr__nfet_01v8 [expr {($s(0) + $s(55)) / 2.0}] $ty 18 1.5 55
 
 rect m2 [expr {$s(2) - 0.3}] 31.2 [expr {$s(53) + 0.3}] 35.3
 rect m2 [expr {$s(2) - 0.3}] 26.75 [expr {$s(53) + 0.3}] 30.9
@@ -240,11 +232,22 @@ foreach g {14 40} {
     via1 [expr {$s($g) + 0.4}] 16.9 [expr {$s($g) + 1.39}] 17.25
 }
 
-# dummies to the ring
+# end dummies to the ring
+# The plate of the outer pair stops short of the inner dummy's pads, which join it by their
+# own pad bars, because a plate edge 0.05 um from a pad breaks the metal 1 spacing.
 dummy_plate $s(0) $s(1) $ty 18 $nfet_pad
 dummy_plate $s(54) $s(55) $ty 18 $nfet_pad
+foreach side {1 -1} {
+    rect m1 $s(1) [expr {$side * 9.16 + $ty}] [expr {$s(2) - 0.165}] [expr {$side * 9.39 + $ty}]
+    rect m1 [expr {$s(53) + 0.165}] [expr {$side * 9.16 + $ty}] $s(54) [expr {$side * 9.39 + $ty}]
+}
 rect m1 -0.3 [expr {$ty - 9.39}] $s(0) [expr {$ty + 9.39}]
 rect m1 $s(55) [expr {$ty - 9.39}] [expr {$width + 0.3}] [expr {$ty + 9.39}]
+
+# dummies beside the reference: bottom pads to the vss tap strip
+foreach g {13 15 39 41} {
+    gate_bar $s($g) $s([expr {$g + 1}]) $ty -18 0.16 10.9
+}
 
 # tail source straps land on the bar, the r3 strap on the reference source bar
 foreach i {1 2 4 5 7 8 10 11} {
@@ -366,17 +369,19 @@ via2 23.6 44.4 24.4 45.6
 via2 23.6 67.6 24.4 68.8
 
 # BIAS PFETS
-# 12 um fingers: Dp T20 Mamp_ref Mvref T20 Dp, where T20 is half of Mamp_tail.
+# One continuous diffusion of 12 um fingers: D D D T20 D D Mamp_ref D D Mvref D D T20 D D D,
+# where T20 is half of Mamp_tail and every D a dummy on vdd. Every device has vdd on both
+# outer stripes, so the dummies sit wholly on vdd.
 set bp [pitch 0.5]
 set by 81.5
 set start 8.0
 foreach {name nf} {dq1 1 t1 20 ref 2 vref 2 t2 20 dq2 1} {
     set begin($name) $start
     set end($name) [expr {$start + $nf * $bp}]
-    mos sky130_fd_pr__pfet_01v8 [expr {($begin($name) + $end($name)) / 2.0}] $by 12 0.5 $nf
     set count($name) $nf
     set start [expr {$end($name) + 2 * $bp}]
 }
+mos sky130_fd_pr__pfet_01v8 [expr {($begin(dq1) + $end(dq2)) / 2.0}] $by 12 0.5 56
 rect nwell 5.5 73.1 54.74 89.9
 ring nsc nsd 6.0 73.6 54.24 89.4
 rect m2 5.7 75.65 54.54 79.2
@@ -399,14 +404,38 @@ foreach name {t1 ref vref t2} {
         }
     }
 }
+
+# end dummies: a plate over the outer one, pad bars over the next two
 foreach name {dq1 dq2} {
     dummy_plate $begin($name) $end($name) $by 12 $pfet_pad
     stripe_via $begin($name) 75.65 79.2
     stripe_via $end($name) 75.65 79.2
 }
-gate_bar $begin(t1) $end(t2) $by 12 0.205 6.85
-foreach xs {14.0 22.0 28.5 38.0 46.0} {
+foreach side {1 -1} {
+    set y1 [expr {$by + $side * 6.205}]
+    set y2 [expr {$by + $side * 6.435}]
+    rect m1 $end(dq1) $y1 [expr {$begin(t1) - 0.165}] $y2
+    rect m1 [expr {$end(t2) + 0.165}] $y1 $begin(dq2) $y2
+}
+stripe_via [expr {$end(dq1) + $bp}] 75.65 79.2
+stripe_via [expr {$begin(dq2) - $bp}] 75.65 79.2
+
+# dummy pairs between the devices: bottom pads to the n-tap ring, middle stripe to vdd
+foreach {left right} {t1 ref ref vref vref t2} {
+    gate_bar $end($left) $begin($right) $by -12 0.205 [expr {$by - 73.6}]
+    stripe_via [expr {$end($left) + $bp}] 75.65 79.2
+}
+
+# gates: one top bar a device, each onto the i_amp bar
+foreach name {t1 ref vref t2} {
+    gate_bar $begin($name) $end($name) $by 12 0.205 6.85
+}
+foreach xs {14.0 22.0 38.0 46.0} {
     via1 [expr {$xs - 1.0}] 87.75 [expr {$xs + 1.0}] 88.3
+}
+foreach name {ref vref} {
+    set xc [expr {($begin($name) + $end($name)) / 2.0}]
+    via1 [expr {$xc - 0.5}] 87.75 [expr {$xc + 0.5}] 88.3
 }
 
 # pair source between the two wells
