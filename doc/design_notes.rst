@@ -267,22 +267,31 @@ resistors, the tail mirror, M1 beside the amplifier's nfet mirror, the pfet pair
 of its own on pair_source, the bias pfets in an n-well on vdd, and at the top the anode reference's resistor and capacitors.
 The tail-gate filter and the compensation network sit on the right, beside the amplifier.
 
-- Tail mirror: one row of 18 um fingers at one pitch, in the order Dl T11 R1 T23 R1 T11 Dr, where
-  T is the 22.5 times tail, R a finger of the reference and D a shorted dummy. The row is
-  symmetric about its middle.
+- Tail mirror: one continuous diffusion of 55 fingers of 18 um at one pitch, in the order
+  D D T11 d R d T23 d R d T11 D D, where T is the 22.5 times tail, R a finger of the reference
+  and D and d dummies with their gates on vss. Every active finger has a finger or a dummy on
+  each side inside the same diffusion. The row is symmetric about its middle.
+- The d dummies keep the reference's stripes apart from the tail's. Their stripes belong to two
+  nets, so the schematic lists them as off devices (XMdummy_ref_drain, XMdummy_ref_source1 and
+  XMdummy_ref_source2), and the end dummies next to the tail's outer anode stripes as
+  XMdummy_anode. The outer dummy at each end lies wholly on vss and is left out of the
+  schematic.
 - Degeneration: thirteen 2.85 by 7.5 um strips in one orientation, D t t r t t r t t r t t D,
   with the reference's three units (r) spread among the tail's eight (t) and a dummy at each end.
 - Regulating amplifier: M2 and M2_ref split into two halves each, in common centroid as
   A B B A with a shorted dummy at each end. The amplifier's nfet mirror is drawn the same way.
-- The bias pfets form one row, with Mamp_ref and Mvref between the two halves of Mamp_tail and
-  a dummy at each end.
+- Bias pfets: one continuous diffusion of 56 fingers of 12 um, with Mamp_ref and Mvref between
+  the two halves of Mamp_tail, two dummies between neighbouring devices and three at each end.
+  Every device has vdd on its outer stripes, so every dummy lies wholly on vdd and the
+  schematic does not list them.
 - Guard rings: a p-tap ring around the block with tap strips between the rows, and an n-tap ring
   inside each n-well.
 - The anode runs from the tail drains to the sources of M1 on a 10 um wide metal 3 sheet, and
   M1's drain and anode each take one 9.5 um wide metal 2 bar across its 16 fingers.
 
-The figures below come from ``signoff run signoff/medlar_rcg.toml`` on 2026-12-23, on the
-extracted stage.
+The figures below come from ``signoff run -j 1 signoff/medlar_rcg.toml`` of 2026-12-23 on the
+working copy that became commit 19dc5d6, on the extracted stage. The run ended SIGNOFF PASS,
+and the planted fault missing_degeneration_via was caught by LVS.
 
 .. list-table::
    :header-rows: 1
@@ -292,16 +301,55 @@ extracted stage.
    * - DRC (Magic and the kit's KLayout deck)
      - no error
    * - LVS (netgen)
-     - match
+     - match, 32 devices and 8 ports
    * - Wiring capacitance
-     - 1211 fF
+     - 1216 fF
    * - input_loop_pm at tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - 60.7, 63.6, 65.3, 56.3, 58.7 deg
+     - 60.6, 63.6, 65.2, 56.2, 58.6 deg
 
-With the extracted stage in the channel, ``signoff sim signoff/medlar.toml loop --corner tt``
-gave pm_pad5p 71.8 deg and pm_low_current 60.7 deg, and ``pulse --corner tt`` gave A1 =
-30.6 mV over 0.504 mV of noise (snr_1pe 60.7). ``linearity --corner tt`` gave a standing current
-of 453 uA and 1.24% of full scale. These runs simulated the other blocks as schematics.
+The same layout in the channel, with the other drawn blocks extracted and the rest as
+schematics, gave at tt (``signoff sim signoff/medlar.toml BENCH --corner tt``,
+commit 19dc5d6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at tt
+   * - pulse
+     - A1 = 27.8 mV, noise 0.456 mV, snr_1pe 60.9, snr_thr 56.8
+   * - loop
+     - input_loop_pm 60.6 deg, pm_pad5p 71.8 deg, pm_low_current 60.6 deg
+   * - linearity
+     - 1.12% of full scale, standing current 453 uA
+
+Reference fingers of the mirrors on islands of their own
+--------------------------------------------------------
+
+- Seen in the extracted input stage: each reference finger of the tail mirror was a one-finger
+  island beside tail islands of 11 and 23 fingers (ad and as of 5.22 um² against 2.61 inside the
+  tail), and the bias pfet row drew Mamp_ref and Mvref the same way beside Mamp_tail.
+- Cause: the diffusion-length stress of a short island shifts the threshold of the reference
+  against the output fingers. Magic writes no sa or sb, so no corner or mismatch run can show
+  the offset, and a few mV of it move the tail current by about 1% a mV and the baseline by
+  about two codes.
+- Fix: both rows are one continuous diffusion at one pitch, with dummies beside every reference
+  device and at the ends (see the input stage layout above). The extraction now gives every
+  mirror finger 2.61 um² (nfet) or 1.74 um² (pfet) on each side. The input loop margin moved by
+  0.1 deg or less at each corner (60.7, 63.6, 65.3, 56.3 and 58.7 deg before). ``signoff sim signoff/medlar.toml pulse --corner tt`` gave
+  snr_1pe 60.9 (A1 27.79 mV, noise 0.456 mV) against 61.1 (27.83 mV, 0.456 mV) on the islands
+  of commit ef12e82, both on the extracted stage and shaper.
+
+LVS of the continuous tail row
+------------------------------
+
+- Seen in the first ``signoff extract signoff/medlar_rcg.toml medlar_rcg`` of the continuous
+  row: 8 nfet_01v8 groups in the layout against 4 in the schematic, with two unmatched source
+  nets.
+- Cause: the dummies inside the tail row share their stripes with the reference and the tail,
+  so they are devices between two nets with their gates on vss, which the schematic lacked.
+- Fix: the schematic lists them as off devices, each with half of every stripe it shares, as
+  the extraction gives it. LVS then matched, and DRC was clean on the first run.
 
 Sensor bias ramp kicked the shared sink gate
 --------------------------------------------

@@ -233,8 +233,8 @@ foreach g {14 40} {
 }
 
 # end dummies to the ring
-# The plate of the outer pair stops short of the inner dummy's pads, which join it by their
-# own pad bars, because a plate edge 0.05 um from a pad breaks the metal 1 spacing.
+# The plate over the outer dummy stops short of the next dummy's pads, which join it by pad
+# bars of their own, because a plate edge 0.05 um from a pad breaks the metal 1 spacing.
 dummy_plate $s(0) $s(1) $ty 18 $nfet_pad
 dummy_plate $s(54) $s(55) $ty 18 $nfet_pad
 foreach side {1 -1} {
