@@ -1,7 +1,7 @@
 CONFIG  = signoff/medlar.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout merged events test unit logic signoff count plots tables pending crossings records clean
+.PHONY: all rtl layout merged mirrors events test unit logic signoff count plots tables pending crossings records clean
 
 all: rtl
 
@@ -31,11 +31,16 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
+# Every finger of the input stage's tail mirror and of its bias pfet row must share its
+# diffusion with neighbours, since Magic writes no sa/sb and no simulation sees the stress offset.
+mirrors: merged
+	$(PYTHON) layout/mirror_surroundings.py build/extracted/medlar_rcg.spice --mirror tail_gate,i_tail --mirror i_amp
+
 events:
 	$(PYTHON) benches/events.py
 
 # CHECKS
-test: rtl unit logic signoff pending
+test: rtl unit logic mirrors signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
