@@ -116,7 +116,8 @@ make count      # the main job: the count bench at tt, 16 sensor pulses after po
 make layout     # the drawn blocks' GDS from their Magic scripts
 make merged     # their extracted netlists with parallel fingers merged, which the channel benches simulate;
                 # run it after any layout change and before signoff sim by hand
-make test       # unit tests, the Icarus logic test, signoff run on each configuration, the pending list
+make mirrors    # every finger of the input stage's mirrors has the same diffusion on both sides in Magic's extraction
+make test       # unit tests, the Icarus logic test, make mirrors, signoff run on each configuration, the pending list
 make crossings  # outside CI: each block's bench at the crossings, written to doc/crossings.rst
 make records    # outside CI: long spectra, count rates, linearity and calibration over supplies on the model, written to doc/model_records.rst
 make plots tables RUN="the CI run of DATE on commit HASH"
@@ -130,14 +131,14 @@ make plots tables RUN="the CI run of DATE on commit HASH"
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `medlar_channel.spice`, which wires them with the kit cells and the logic |
-| layout/ | one Magic script a drawn block (medlar_rcg, medlar_shaper, medlar_decap), which `make layout` runs into build/gds/, and the finger merge behind `make merged` |
+| layout/ | one Magic script a drawn block (medlar_rcg, medlar_shaper, medlar_decap), which `make layout` runs into build/gds/, the finger merge behind `make merged` and the mirror check behind `make mirrors` |
 | rtl/ | the calibration logic `medlar_cal.sv`, its d_cosim wrapper and the Makefile that builds what ngspice loads |
 | benches/ | the ngspice decks that sign-off runs, the sensor model, the photon schedules and their generator, and the pulse matcher |
 | benches/blocks/ | block testbenches that run by hand with the kit's `.lib` line |
 | flow/ | the stock OpenROAD flow for the logic on sky130hd |
 | signoff/ | the channel's configuration and one for each drawn block, the locked limits and the pending list |
 | model/ | the Python model of the channel and its bench command |
-| tests/ | pytest tests of the pulse matcher, the finger merge and the model's measurements, the Icarus test of the logic, and the planted faults |
+| tests/ | pytest tests of the pulse matcher, the finger merge, the mirror check and the model's measurements, the Icarus test of the logic, and the planted faults |
 | doc/ | the design review table and the design notes |
 
 ## Sensor model
