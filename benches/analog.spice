@@ -12,7 +12,7 @@ xrcg vdd vss anode drain_rcg gate gate i_tail i_amp medlar_rcg
 Vm1 drain drain_rcg 0
 xshaper vdd vss drain shaped replica i_sink medlar_shaper
 xcomp vdd vss shaped thr comp_out i_comp medlar_comp
-xdac vdd vss i_dac i_dac_sink replica d0 d1 d2 d3 d4 d5 thr medlar_dac
+xdac vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr medlar_dac
 Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
 xdecap vdd vss medlar_decap

@@ -6,9 +6,6 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 .include host.spice
 .include calres_noise.spice
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle=255
-* code_typical is the code that calibration sets at tt with no mismatch; the uncalibrated error
-* is taken at that code.
-.param code_typical=29
 * inoise gives 0.51 mV rms at shaped, the pulse bench's .noise estimate at tt, with the points
 * of benches/noise.py (1.05 mV for 1 uA, in 250 ns spans of a run without the logic).
 .param inoise=0.48u
@@ -40,7 +37,7 @@ Iramp 0 anode pwl(0 0 13.5u 0 14.3u {idc_start} 17.3u {idc_stop})
 xnoise anode calres_noise inoise={inoise}
 Btrip trip 0 v=(time>14.3u)*v(hit)
 
-.csparam supply={vdd} typical={code_typical}
+.csparam supply={vdd}
 .option klu
 .control
 set num_threads=1
@@ -55,6 +52,7 @@ meas tran string_bottom avg v(xchannel.i_dac_sink) from=12.8u to=13.1u
 meas tran t_trip when v(hit)=$&half rise=1 from=14.3u
 meas tran hit_quiet max v(hit) from=12.5u to=13.18u
 meas tran hit_before max v(hit) from=13.5u to=14.3u
+meas tran calibration_baseline avg v(xchannel.shaped) from=8.3u to=8.7u
 if hit_quiet gt hit_before
   let hit_before = hit_quiet
 end
@@ -104,11 +102,9 @@ let depth_mv = (baseline - shaped_at_trip)*1e3
 let error_mv = depth_mv - 0.5*a1_mv
 let residual_pct = 100*abs(error_mv)/a1_mv
 
-* the same threshold moved to the typical code, by the DAC's own step in this sample
 let lsb_mv = (string_top - string_bottom)*1e3/63
-let uncal_error_mv = error_mv - (typical - code)*lsb_mv
-let uncal_pct = 100*abs(uncal_error_mv)/a1_mv
-print cal_done_us a1_mv noise_mv drift_pct code depth_mv lsb_mv
+let calibration_baseline_mv = calibration_baseline*1e3
+print cal_done_us a1_mv noise_mv drift_pct code depth_mv lsb_mv calibration_baseline_mv
 
 * A trip before the ramp reaches its slow part, a moving baseline, or noise more than a quarter
 * away from the .noise estimate leaves no figure.
@@ -125,11 +121,14 @@ if abs(noise_mv - 0.51) gt 0.13
   echo "calres: noise off its estimate"
   let void = 1
 end
+* The uncalibrated error needs the code that calibration sets at this corner with no mismatch.
+* The logic's co-simulation can't run twice in one ngspice session, so benches/calres_typical.py
+* (the bench's post script) finds that code in a run of its own and prints uncal_pct.
 if void
   echo "residual_pct = failed"
-  echo "uncal_pct = failed"
+  echo "error_mv = failed"
 else
-  print residual_pct uncal_pct
+  print residual_pct error_mv
 end
 .endc
 .end

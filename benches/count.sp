@@ -21,6 +21,7 @@ Cfault cal_fault vss 1p
 .option klu
 .control
 set num_threads=1
+save v(cal_done) v(hit) v(xchannel.shaped) v(xchannel.thr) v(anode)
 tran 0.1n 17.1u 0 2n
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1

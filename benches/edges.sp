@@ -17,6 +17,7 @@ xcell anode cathode photon sipm_cell
 .option klu
 .control
 set num_threads=1
+save v(shaped) v(thr)
 tran 0.05n 3.7u 0 0.5n
 let difference = v(shaped) - v(thr)
 meas tran quiet avg difference from=0.8u to=0.99u

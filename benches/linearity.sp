@@ -9,6 +9,7 @@ medlar-pulse linearity bench: output peaks for 1 to 15 simultaneous photoelectro
 .option klu
 .control
 set num_threads=1
+save v(shaped) i(Vm1)
 tran 0.05n 9.3u 0 1n
 meas tran standing avg i(Vm1) from=150n to=290n
 let standing_ua = standing*1e6

@@ -19,6 +19,7 @@ Cfault cal_fault vss 1p
 .option klu
 .control
 set num_threads=1
+save v(cal_done) v(hit)
 tran 0.1n 13.1u 0 2n
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1

@@ -19,6 +19,7 @@ Cfault cal_fault vss 1p
 .option klu
 .control
 set num_threads=1
+save i(Vsupply)
 tran 0.1n 10.5u 0 2n
 meas tran supply_current avg i(Vsupply) from=9.5u to=10.5u
 let power_mw = -supply_current*supply*1e3

@@ -31,6 +31,7 @@ xcell9 anode cathode photon9 sipm_cell
 .option klu
 .control
 set num_threads=1
+save v(shaped)
 tran 0.05n 6u 0 2n
 meas tran baseline avg v(shaped) from=0.8u to=0.99u
 meas tran bottom min v(shaped) from=1u to=1.3u

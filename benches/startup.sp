@@ -19,6 +19,8 @@ Cfault cal_fault vss 1p
 .option klu
 .control
 set num_threads=1
+save v(rst_n) v(cal_done) v(cal_fault) v(xchannel.shaped) v(xchannel.thr)
++ v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 tran 0.1n 10u 0 2n
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1

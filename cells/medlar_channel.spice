@@ -13,7 +13,7 @@ xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink medlar_bias
 xrcg vdd vss anode drain gate gate i_tail i_amp medlar_rcg
 xshaper vdd vss drain shaped replica i_sink medlar_shaper
 xcomp vdd vss shaped thr comp_out i_comp medlar_comp
-xdac vdd vss i_dac i_dac_sink replica d0 d1 d2 d3 d4 d5 thr medlar_dac
+xdac vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr medlar_dac
 Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
 

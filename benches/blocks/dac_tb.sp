@@ -15,6 +15,9 @@ Idac_sink i_dac_sink 0 5u
 Vref replica_source 0 1.12
 Rref replica_source replica 15k
 Cref replica 0 4p
+* The bias tree's reference diode, 20 uA, which feeds the cell's baseline copy
+Iref 0 ibias 20u
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * CODE DRIVERS
 * The transient steps from code 24 to 32 at 20 ns, all six bits move. The DC loop overrides the dc values.
@@ -32,7 +35,7 @@ Xb4 c4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
 Xb5 c5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-XDAC vdd vss i_dac i_dac_sink replica d0 d1 d2 d3 d4 d5 thr medlar_dac
+XDAC vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr medlar_dac
 * Fills thr up to its 50 fF budget on top of the cell's own wire load and switches.
 Cload_thr thr vss 25f
 
