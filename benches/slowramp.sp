@@ -104,9 +104,6 @@ meas tran hit_before max v(hit) from=1.0605m to=1.0613m
 if hit_quiet gt hit_before
   let hit_before = hit_quiet
 end
-meas tran t_trip when v(hit)=$&final_half rise=1 from=1.0613m
-let early = t_trip - 20n
-meas tran shaped_at_trip avg v(xchannel.shaped) from=$&early to=$&t_trip
 let a1_mv = (baseline - bottom)*1e3
 let drift_first = abs(baseline_first - baseline)*1e3
 let drift_second = abs(baseline_second - baseline)*1e3
@@ -114,10 +111,10 @@ let drift_pct = 100*drift_first/a1_mv
 if drift_second gt drift_first
   let drift_pct = 100*drift_second/a1_mv
 end
-let depth_mv = (baseline - shaped_at_trip)*1e3
-let residual_pct = 100*abs(depth_mv - 0.5*a1_mv)/a1_mv
-print vdd_final a1_mv drift_pct depth_mv
+print vdd_final a1_mv drift_pct
 
+* A trip before the ramp reaches its slow part (a threshold under 0.3 A1) or a moving baseline
+* leaves no residual, and the trip is not looked for.
 let void = 0
 if hit_before gt final_half
   echo "slowramp: hit before the slow ramp"
@@ -130,7 +127,12 @@ end
 if void
   echo "residual_pct = failed"
 else
-  print residual_pct
+  meas tran t_trip when v(hit)=$&final_half rise=1 from=1.0613m
+  let early = t_trip - 20n
+  meas tran shaped_at_trip avg v(xchannel.shaped) from=$&early to=$&t_trip
+  let depth_mv = (baseline - shaped_at_trip)*1e3
+  let residual_pct = 100*abs(depth_mv - 0.5*a1_mv)/a1_mv
+  print depth_mv residual_pct
 end
 .endc
 .end

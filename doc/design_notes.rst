@@ -1085,3 +1085,105 @@ corners outside), beside the other two planted faults.
   hysteresis under the fault turns slightly negative.
 - The calibrated depth does not move under the fault (threshold_pe 0.425 against 0.422 at tt),
   so the extra counts come from the missing hysteresis alone.
+
+Threshold over supply and temperature: a copy of rt's DC path
+---------------------------------------------------------------
+
+- Seen in the third review (D1, D2 and D5) and in the two notes above: at a fixed code shaped
+  minus thr rose by about 0.15 mV/C at every corner, and a fast part that calibrates at 1.64 V
+  on a 1 ms supply ramp lost 2.0 to 2.3 mV of depth (8 and 9 % of A1) by the end of the ramp.
+- Cause: shaped is 0.22 rt + 0.78 ref at DC (a least-squares fit over the operating points of
+  the five corners, 1.62 to 1.98 V and 30 C either side, residue under 10 uV). rt follows vdd
+  through XMout's channel-length modulation and the sink, and rises with temperature through its
+  net current; the replica copies the reference leg only, so neither share of rt reaches thr.
+- Attempts, each a DAC cell in scratch, judged first by operating points (shaped minus thr at a
+  fixed code, 1.62 to 1.98 V and 30 C either side of each corner, extracted core) and then by
+  trip runs (a scratch deck of the channel at a fixed code, calibrated by a trip search at
+  1.62 V, the comparator's trip on a slow input ramp at each point, extracted core). Before any
+  of them the operating points gave 0.138 to 0.184 mV/C and a move of -2.45 to +1.64 mV from
+  1.62 to 1.98 V.
+
+  1. A sixth-scale copy of rt's whole DC path (a diode and an output like XMdiode and XMout at
+     a sixth of their width, fed 75 uA from ibias, a sink at a sixth, six R_T units) tied
+     straight onto the replica. 0.060 to 0.072 mV/C, but the supply move became -2.45 to
+     -3.76 mV, and the trip runs at tt read -18.7 % at 1.98 V and 25 C: the replica's pull-up
+     already carries rt's share of the supply coupling, so the copy counted it twice.
+  2. The DAC's middle tap on its own node, the centre, fed by the copy and joined to the
+     replica through two R_T units (about 0.6 replica and 0.4 copy). 0.001 to 0.012 mV/C in
+     magnitude at every corner, but a supply move of -4.6 to -6.2 mV, for the same reason.
+  3. As 2, with a pull-down of (vdd - Vgs) / 800 kOhm, about 1.3 uA, from the centre, and the
+     copy's sink at 22 um: -0.30 to +1.19 mV of supply move and 0.010 mV/C or less.
+  4. As 3 with the copy's sink at 21.5 um: +0.7 to +2.2 mV of supply move at the operating
+     point, which offsets the comparator's own move of about 1.35 mV (previous notes). The trip
+     runs read -1.5 to +6.8 % over 1.62 to 1.98 V and 30 C either side at all five corners,
+     nearly all of it deep, at the 1.6 um string unit.
+
+- Fix: attempt 4 in ``cells/medlar_dac.spice`` (baseline copy, supply pull-down and the centre's
+  4 pF filter), with the string unit shortened from 1.6 to 1.53 um (317 Ohm) so that the nine
+  codes of the logic's margin centre the errors instead of leaving them deep. The copy and the
+  pull-down draw about 150 uA, 0.27 mW at 1.8 V; they carry no signal, since they are fed from
+  ibias and not from the input stage.
+- The rows that hold it (``signoff sim signoff/medlar.toml BENCH --corner C``, one corner a run,
+  on the working copy of eacad39, extracted core): temperature_residual 1.9 to 6.7 % and
+  supply_residual 4.4 to 5.6 % (threshold bench), slow_ramp_residual 2.3 to 5.9 %,
+  supply_move_up 0.16 to 1.9 % and supply_move_back 0.52 to 5.8 %, cal_residual_corners 2.6 to
+  7.1 %, at all five corners. The CI run's figures are in ``doc/results.rst``.
+
+Tap 32 left on the replica
+--------------------------
+
+- Seen in the dac bench at tt (``signoff sim signoff/medlar.toml dac --corner tt``) after the
+  baseline copy: step_max_mv 3.48 and step_min_mv -0.30, so the row dac_step read 0.125 A1
+  against 0.1.
+- Cause: the string's middle resistors were moved to the new centre node, but the two switches
+  of the tree's level 0 that select code 32 still took the replica: code 32 read the replica,
+  2.0 mV above the centre.
+- Fix: code 32 takes the centre. The dac bench then read 1.574 to 1.598 mV a code (dac_step
+  0.058) and settled in 13.5 ns.
+
+DAC tap tree at the crossing: low-Vt switches
+---------------------------------------------
+
+- The note "DAC tap tree at the slow, low-resistor crossing" left the step at 292 ns there. With
+  the baseline copy, the dac bench at the crossing (``signoff sim benches/crossings.toml dac
+  --corner ss_lowrc_cold``) read 397 ns, the taps at 0.855 to 0.938 V.
+- Attempts after the three of that note, each the tree of a scratch DAC cell in the 8-code step
+  of the dac bench at the crossing (scratch deck of the bench's transient, extracted core):
+
+  4. nfet_01v8 switches with their body on the tap side (an isolated p-well): 280 ns.
+  5. nfet_01v8_lvt switches with their body on the tap side: 69 ns, and 52 ns with 0.84 um
+     switches at every level; 91 ns with 0.84 and 1.68 um at the upper levels only, whose
+     capacitance the weak switches must charge.
+  6. nfet_01v8_lvt with the body on the tap side and pfet_01v8_lvt switches (L = 0.35, the
+     kit's shortest for that device): 15 ns.
+  7. Both switches low-Vt with their bodies on the rails: 26 ns at the crossing, 13 ns at
+     ss_cold and 6.7 ns at ff_hot.
+
+- Fix: attempt 7, which needs no isolated well: nfet_01v8_lvt and pfet_01v8_lvt switches at the
+  old widths. The dac bench at the crossing reads 29.3 ns (``signoff sim benches/crossings.toml
+  dac --corner ss_lowrc_cold`` on eacad39), and 13.5 ns at tt. The crossings run is in
+  ``doc/crossings.rst``.
+
+Uncalibrated error from a no-mismatch run
+-----------------------------------------
+
+- Seen in the third review (D4): calres took the uncalibrated error at a constant code 29, set
+  before the DAC unit changed.
+- First try: after its own run each mismatch sample switched the mismatch off
+  (``alterparam MC_MM_SWITCH = 0``, ``reset``) and calibrated again. Every sample then lost both
+  figures (``signoff sim signoff/medlar.toml calres --corner tt --samples 2``): Icarus printed
+  "This VVP simulation has already run and can not be reused", and d_cosim came back with no
+  inputs or outputs.
+- Fix: the bench's post script, ``benches/calres_typical.py``, runs the sample's own deck with
+  the mismatch off, the nominal seed and a control section that stops after calibration, once
+  for all samples of a corner (a lock and a file in the run root), and prints uncal_pct from
+  the run's trip error, its code and its DAC step. The no-mismatch run at tt gave code 28, the
+  code of the nominal run, in 87 s.
+
+Slow ramp bench read no supply
+------------------------------
+
+- Seen in the slowramp bench at tt after it was run on past the ramp: every row read "not
+  measured", because ``meas ... v(vdd)`` found no vector. The bench's save list names its
+  vectors, and v(vdd) was not among them.
+- Fix: v(vdd) saved. The three rows then read 7.91 us, 26 codes and 2.3 % at tt.
