@@ -437,3 +437,76 @@ found sound, and A1 agreed within 1.2 and 1.4 %.
      - low
      - 60 ns with the table cited; a support of 600 ns, and the lead before a gate equal to it.
      - model bench
+
+Review after the specification was built
+----------------------------------------
+
+The third review read every change since the first landing and ran CI on a clean clone. Its five
+cases, D1 to D5, are answered here; the figures "without the fix" come from the same benches run
+on a scratch clone with the cells or layout from before the fix (extracted core, ``signoff sim
+signoff/medlar.toml BENCH --corner C``), and the design notes hold the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At a fixed code shaped minus thr rose by about 0.15 mV/C at every corner, because the
+       replica copied the reference leg and not rt's share of the baseline, and no row
+       calibrated at one temperature and counted at another.
+     - serious
+     - The DAC's middle tap sits on a node fed by the replica and by a sixth-scale copy of rt's
+       whole DC path (diode, output, sink and R_T units, fed from ibias), with a small supply
+       pull-down (design notes, threshold over supply and temperature).
+     - temperature_residual (threshold bench: calibration at the corner's temperature, the
+       comparator's trip 30 C warmer and colder, code held), every corner. Without the fix:
+       19.1 % at tt and 15.9 % at ff_hot.
+   * - D2
+     - A fast part calibrates at about 1.64 V on a 1 ms supply ramp and the supply rises another
+       0.34 V: supply_move_up was missed at ff_cold and ff_hot, and the slowramp bench stopped
+       12 us after reset.
+     - serious
+     - As D1: the copy carries XMout's channel-length modulation, so thr follows rt over the
+       supply at every corner.
+     - slow_ramp_residual (slowramp bench run on to 60 us after the ramp, the trip on a slow
+       input ramp at the final supply), every corner; supply_move_up and supply_move_back met at
+       every corner. Without the fix the slowramp bench at ff_hot gave no figure: hit was high
+       before the slow ramp began, the threshold under 0.3 A1.
+   * - D3
+     - The tail mirror's reference fingers and the amplifier's pfet row were drawn as one-finger
+       islands beside long diffusions, a systematic stress offset that no corner or mismatch
+       run sees.
+     - major
+     - Each mirror is one continuous diffusion with dummies, the reference fingers between tail
+       fingers; off dummies in the schematic.
+     - ``make mirrors`` (every finger of the two mirrors with the same drain and source area in
+       Magic's extraction; 8 odd fingers in each mirror on the old layout);
+       ``signoff/medlar_rcg.toml`` DRC, LVS and input_loop_pm, and the planted layout fault.
+   * - D4
+     - calres took the uncalibrated error at a constant code 29, set before the DAC unit
+       changed.
+     - minor
+     - The bench's post script runs the sample's deck with the mismatch off, once a corner, and
+       takes its code (design notes, uncalibrated error from a no-mismatch run).
+     - cal_uncalibrated (calres bench, 16 samples); ``tests/test_calres_typical.py``. The
+       no-mismatch code at tt is now 28, so the constant moved every sample's figure by one code,
+       about 5.7 % of A1.
+   * - D5
+     - supply_spread read shaped minus thr at operating points and left out the comparator's
+       own move with the supply and the rise of A1, so it read met while the trip failed.
+     - major
+     - supply_spread and its supplydc deck are removed. supply_residual replaces them: the
+       comparator's trip at 1.62, 1.71, 1.8, 1.9 and 1.98 V at the code calibrated at the
+       corner's supply.
+     - supply_residual (threshold bench), every corner, with slow_ramp_residual and the two
+       supply rows. Without the fix: 15.8 % at ff_hot.
+
+Two cases of the earlier review that stood open are closed by the same changes: C2, the DAC's
+tap tree at the slow, low-resistor crossing, now with low-Vt switches (dac_settle 29.3 ns at
+ss_lowrc_cold against 397 ns with the old tree, crossings run in ``doc/crossings.rst``), and C3,
+the drift with temperature, by D1's fix and row.

@@ -12,10 +12,13 @@ a res_high_po transimpedance, and a pole-zero network cancels the sensor's 62 ns
 tail. A continuous-time comparator with hysteresis fires when the shaped pulse crosses a
 threshold set by a 6-bit resistor-string DAC. At power-up a successive-approximation search in
 SystemVerilog finds the code at which the comparator trips on the idle baseline and sets the
-threshold 9 codes (about half a photoelectron) below it. The DAC string is centred on a replica of
-the baseline that the shaper builds from the same reference current and resistor type, so the
-window follows the baseline over corners and each code is about 1/17 of A1 at tt (1/15.8 to
-1/18 over the corners). A decoupling block of about 200 pF holds the supply against the edges of
+threshold 9 codes (about half a photoelectron) below it. The DAC string is centred on a node that mixes
+the shaper's replica of the baseline with a sixth-scale copy of the shaper output's DC path
+(XMout, its sink and R_T units, fed from the reference current), so the threshold follows the
+baseline over corners, over the supply and over temperature, and each code is about 1/17.5 of
+A1 at tt (1/16.1 to 1/18.0 over the corners). The DAC's tap switches are low-Vt, so that a
+tap near 0.9 V still settles within a clock cycle at slow transistors, low resistors and
+1.62 V. A decoupling block of about 200 pF holds the supply against the edges of
 nearby logic. The input stage, the shaper and the decoupling block are drawn in Magic and signed
 off on their extracted netlists.
 
@@ -101,8 +104,8 @@ The model rows are computed by the model from block runs on the same netlists (d
 extracted, the others as schematics). Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints. The long records on the model (`make records`, outside CI)
 are in `doc/model_records.rst`, from runs on commit 7e119e7. The
-crossings run (`make crossings`, outside CI) is in `doc/crossings.rst`; it was made before the
-merged netlists.
+crossings run (`make crossings`, outside CI) is in `doc/crossings.rst`, from commit da237ff,
+every row met.
 
 ## Use
 
