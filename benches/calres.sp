@@ -41,6 +41,10 @@ Btrip trip 0 v=(time>14.3u)*v(hit)
 .option klu
 .control
 set num_threads=1
+* The post script needs the code of a run without mismatch. The script starts that run now, beside
+* this one, so that it is ready when the samples end; it does nothing in a run without mismatch or
+* when another sample has started it. The run folder lies six levels under the project's root.
+shell python3 ../../../../../../benches/calres_typical.py --start
 save v(hit) v(trip) v(cal_done) v(xchannel.shaped) v(xchannel.i_dac) v(xchannel.i_dac_sink)
 + v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 stop when v(trip) > 1.2
