@@ -1123,11 +1123,15 @@ Threshold over supply and temperature: a copy of rt's DC path
   codes of the logic's margin centre the errors instead of leaving them deep. The copy and the
   pull-down draw about 150 uA, 0.27 mW at 1.8 V; they carry no signal, since they are fed from
   ibias and not from the input stage.
-- The rows that hold it (``signoff sim signoff/medlar.toml BENCH --corner C``, one corner a run,
-  on the working copy of eacad39, extracted core): temperature_residual 1.9 to 6.7 % and
-  supply_residual 4.4 to 5.6 % (threshold bench), slow_ramp_residual 2.3 to 5.9 %,
-  supply_move_up 0.16 to 1.9 % and supply_move_back 0.52 to 5.8 %, cal_residual_corners 2.6 to
-  7.1 %, at all five corners. The CI run's figures are in ``doc/results.rst``.
+- The rows that hold it, in the CI run of 2026-12-24 on commit 461e172 (extracted core, every
+  corner): temperature_residual 1.74 to 6.75 % and supply_residual 4.47 to 5.65 % (threshold
+  bench), slow_ramp_residual 1.96 to 5.90 %, supply_move_up 0.16 to 1.91 % and supply_move_back
+  0.52 to 5.75 %, cal_residual_corners 2.62 to 7.07 %, ss_hot the worst of most. The same
+  threshold bench on the cells before the fix (a scratch clone of fbd49b3's cells with the new
+  benches) read temperature_residual 19.1 % at tt and 15.9 % at ff_hot, and supply_residual
+  15.8 % at ff_hot; the slowramp bench gave no figure at ff_hot, because hit was already high
+  before the slow ramp.
+- power at tt rose from 2.18 to 2.38 mW, within the 4.6 mW limit.
 
 Tap 32 left on the replica
 --------------------------
@@ -1160,9 +1164,9 @@ DAC tap tree at the crossing: low-Vt switches
      ss_cold and 6.7 ns at ff_hot.
 
 - Fix: attempt 7, which needs no isolated well: nfet_01v8_lvt and pfet_01v8_lvt switches at the
-  old widths. The dac bench at the crossing reads 29.3 ns (``signoff sim benches/crossings.toml
-  dac --corner ss_lowrc_cold`` on eacad39), and 13.5 ns at tt. The crossings run is in
-  ``doc/crossings.rst``.
+  old widths. The dac bench at the crossing reads 29.3 ns, and 9.6 to 21.8 ns at the other three
+  crossings (crossings run on commit da237ff, ``doc/crossings.rst``, every row of every block met
+  there), and 3.1 to 14.4 ns at the five corners (CI run of 2026-12-24 on commit 461e172).
 
 Uncalibrated error from a no-mismatch run
 -----------------------------------------
@@ -1187,3 +1191,92 @@ Slow ramp bench read no supply
   measured", because ``meas ... v(vdd)`` found no vector. The bench's save list names its
   vectors, and v(vdd) was not among them.
 - Fix: v(vdd) saved. The three rows then read 7.91 us, 26 codes and 2.3 % at tt.
+
+Run time of CI with the threshold rows
+--------------------------------------
+
+- Profile of the spec check in the CI run of 2a71281 (``.ci/run`` on a clean clone, empty HOME,
+  8 cores, nothing else running; 1402 s in all, the spec check 1182 s and the planted faults
+  193 s). Each run's time is the span from the deck that signoff writes to the last line of its
+  log (``run.sp`` and ``run.log``, or the command's own files), on 8 cores shared by up to eight
+  runs and the three block configurations:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Seconds a run
+       - CPU seconds
+     * - calres
+       - 5 corners and 16 samples
+       - 144 to 160 at the corners, 144 to 251 for the samples
+       - 3540
+     * - supply
+       - 5
+       - 203 to 242
+       - 1091
+     * - count
+       - 5
+       - 135 to 173
+       - 772
+     * - slowramp
+       - 5
+       - 122 to 145
+       - 653
+     * - threshold
+       - 5
+       - 80 to 93
+       - 426
+     * - pair
+       - 5
+       - 74 to 87
+       - 406
+     * - model
+       - 5
+       - 55 to 72
+       - 311
+     * - linearity
+       - 5
+       - 53 to 69
+       - 293
+     * - dac
+       - 5
+       - 40 to 46
+       - 215
+     * - startup
+       - 5
+       - 33 to 41
+       - 183
+     * - edges
+       - 5
+       - 30 to 36
+       - 167
+     * - flow
+       - 1
+       - 99
+       - 99
+     * - settle, power, pulse, rate, loop
+       - 21
+       - 1 to 60
+       - 259
+
+- The calres deck at tt alone (the CI run's deck by hand, one thread, nothing else running):
+  143 s and 32,229 time points; 91 s and 19,586 points to the end of calibration at 8.9 us,
+  28 s more to 12.4 us, across the sensor bias ramp, and 25 s for the measurement up to the
+  trip. The calibration sets the cost: its clock edges, the 32 switching inverters and the
+  noise, all of which the figures need.
+- Waste found: the samples' post scripts waited for the one no-mismatch calibration, which the
+  first of them started only when its own run had ended. Eight samples ended between 00:22:10
+  and 00:22:50 and sat idle until 00:24:52, about 1,100 core-seconds. Fix: the calres deck
+  starts that calibration beside its own run (``benches/calres_typical.py --start``). In
+  ``signoff sim signoff/medlar.toml calres --corner tt --samples 2`` it ended 50 s before the
+  first sample, and no post waited.
+- The CI run of 2026-12-24 on commit 461e172 (same conditions) took 1394 s, the spec check
+  1163 s and the planted faults 206 s: the no-mismatch calibration ended at 00:57:57, a minute
+  before the first sample, and no post waited, but the spec check fell by 19 s only, because
+  the other benches' runs took the cores that the waiting samples had left idle.
+- Cuts of time steps and saved vectors already in the benches: the slowramp bench takes 100 ns
+  steps through the 1 ms ramp and stops its clock 130 cycles after reset, the benches save only
+  the vectors that they measure, and every long transient stops at its trip. No corner, sample
+  or noise source was removed.

@@ -214,6 +214,52 @@ def calibration(runs):
     save(figure, "calibration.png")
 
 
+def threshold_table(path):
+    """The threshold bench's table of trips: supply, temperature, A1 and trip depth at each point."""
+    rows = []
+    lines = path.read_text().splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.split() == ["vdd", "temp", "a1_mv", "depth_mv", "error_pct"])
+    except StopIteration:
+        raise RunError(f"{path}: no table of trips") from None
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if len(fields) != 5 or "=" in line:
+            break
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise RunError(f"{path}: an empty table of trips")
+    return np.array(rows)
+
+
+def threshold(runs):
+    figure, (left, right) = plt.subplots(1, 2, sharey=True, figsize=(6.5, 3.2))
+    for corner in CORNERS:
+        rows = threshold_table(runs.file("threshold", corner, "command.log"))
+        error = 100 * (rows[:, 3] - rows[:, 2] / 2) / rows[:, 2]
+        home_temp = float(np.median(rows[:, 1]))
+        # The calibration supply is the one whose temperature runs were made.
+        temps = rows[:, 1] != home_temp
+        home_vdd = rows[temps, 0][0] if temps.any() else rows[0, 0]
+        supply = rows[:, 1] == home_temp
+        left.plot(rows[supply, 0], error[supply], marker="o", markersize=3, color=COLOURS[corner], linewidth=0.8, label=corner)
+        at_home = supply & (rows[:, 0] == home_vdd)
+        points = temps | at_home
+        order = np.argsort(rows[points, 1])
+        right.plot(rows[points, 1][order] - home_temp, error[points][order], marker="o", markersize=3,
+                   color=COLOURS[corner], linewidth=0.8)
+    for axes in (left, right):
+        for limit in (-10, 10):
+            axes.axhline(limit, color="grey", linewidth=0.6, linestyle="--")
+    left.set_xlabel("vdd (V), at the corner's temperature")
+    right.set_xlabel("temperature from calibration (C)")
+    left.set_ylabel("trip depth - A1/2 (% of A1)")
+    left.legend(loc="lower left", fontsize=7, ncol=2)
+    figure.suptitle(f"threshold after calibration, code held, the comparator's trip\n{runs.describe('threshold', CORNERS)}",
+                    fontsize=9)
+    save(figure, "threshold.png")
+
+
 def count(runs):
     # wrdata writes a time column before each vector: t shaped t thr t anode
     levels = np.loadtxt(runs.file("count", "tt", "levels.txt"))
@@ -235,7 +281,7 @@ def count(runs):
 
 
 FIGURES = {"pulse_1pe": pulse, "linearity": linearity, "noise": noise, "spectrum": spectrum,
-           "count_rate": count_rate, "calibration": calibration, "count_tt": count}
+           "count_rate": count_rate, "calibration": calibration, "threshold": threshold, "count_tt": count}
 
 
 def main():
