@@ -105,7 +105,7 @@ The project's own rows, from the same run:
 The model rows are computed by the model from block runs on the same netlists (drawn blocks
 extracted, the others as schematics). Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints. The long records on the model (`make records`, outside CI)
-are in `doc/model_records.rst`, from runs on commit 7e119e7. The
+are in `doc/model_records.rst`, from runs on commit 461e172. The
 crossings run (`make crossings`, outside CI) is in `doc/crossings.rst`, from commit da237ff,
 every row met.
 
@@ -138,12 +138,12 @@ make plots tables RUN="the CI run of DATE on commit HASH"
 | cells/ | one SPICE subcircuit a block, and `medlar_channel.spice`, which wires them with the kit cells and the logic |
 | layout/ | one Magic script a drawn block (medlar_rcg, medlar_shaper, medlar_decap), which `make layout` runs into build/gds/, the finger merge behind `make merged` and the mirror check behind `make mirrors` |
 | rtl/ | the calibration logic `medlar_cal.sv`, its d_cosim wrapper and the Makefile that builds what ngspice loads |
-| benches/ | the ngspice decks that sign-off runs, the sensor model, the photon schedules and their generator, and the pulse matcher |
+| benches/ | the ngspice decks that sign-off runs, the sensor model, the photon schedules and their generator, the pulse matcher and the calres bench's post script, which finds the no-mismatch code |
 | benches/blocks/ | block testbenches that run by hand with the kit's `.lib` line |
 | flow/ | the stock OpenROAD flow for the logic on sky130hd |
 | signoff/ | the channel's configuration and one for each drawn block, the locked limits and the pending list |
-| model/ | the Python model of the channel and its bench command |
-| tests/ | pytest tests of the pulse matcher, the finger merge, the mirror check and the model's measurements, the Icarus test of the logic, and the planted faults |
+| model/ | the Python model of the channel and its bench command, and the threshold bench (`python3 -m model.threshold`: calibration with the logic, then the comparator's trip at other supplies and temperatures, code held) |
+| tests/ | pytest tests of the pulse matcher, the finger merge, the mirror check, the model's and the threshold bench's measurements and the calres post script, the Icarus test of the logic, and the planted faults |
 | doc/ | the design review table and the design notes |
 
 ## Sensor model
