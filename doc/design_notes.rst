@@ -1121,7 +1121,8 @@ Threshold over supply and temperature: a copy of rt's DC path
 - Fix: attempt 4 in ``cells/medlar_dac.spice`` (baseline copy, supply pull-down and the centre's
   4 pF filter), with the string unit shortened from 1.6 to 1.53 um (317 Ohm) so that the nine
   codes of the logic's margin centre the errors instead of leaving them deep. The copy and the
-  pull-down draw about 150 uA, 0.27 mW at 1.8 V; they carry no signal, since they are fed from
+  pull-down add about 110 uA at tt (the power row rose from 2.18 to 2.38 mW between the CI runs
+  of fa3f529 and 461e172); they carry no signal, since they are fed from
   ibias and not from the input stage.
 - The rows that hold it, in the CI run of 2026-12-24 on commit 461e172 (extracted core, every
   corner): temperature_residual 1.74 to 6.75 % and supply_residual 4.47 to 5.65 % (threshold
