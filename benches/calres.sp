@@ -56,7 +56,6 @@ meas tran string_bottom avg v(xchannel.i_dac_sink) from=12.8u to=13.1u
 meas tran t_trip when v(hit)=$&half rise=1 from=14.3u
 meas tran hit_quiet max v(hit) from=12.5u to=13.18u
 meas tran hit_before max v(hit) from=13.5u to=14.3u
-meas tran calibration_baseline avg v(xchannel.shaped) from=8.3u to=8.7u
 if hit_quiet gt hit_before
   let hit_before = hit_quiet
 end
@@ -107,8 +106,7 @@ let error_mv = depth_mv - 0.5*a1_mv
 let residual_pct = 100*abs(error_mv)/a1_mv
 
 let lsb_mv = (string_top - string_bottom)*1e3/63
-let calibration_baseline_mv = calibration_baseline*1e3
-print cal_done_us a1_mv noise_mv drift_pct code depth_mv lsb_mv calibration_baseline_mv
+print cal_done_us a1_mv noise_mv drift_pct code depth_mv lsb_mv
 
 * A trip before the ramp reaches its slow part, a moving baseline, or noise more than a quarter
 * away from the .noise estimate leaves no figure.
