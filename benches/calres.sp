@@ -20,7 +20,7 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 * (residual 1.03 against 1.10%), in 60% of the time.
 .option reltol=1e-3
 
-xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
+xchannel vdd vss anode ibias clk rst_n pd cal_req hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p

@@ -10,7 +10,7 @@ medlar-pulse pair bench: two 1-photoelectron events 150 ns apart after power-up 
 .option reltol=1e-3
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle={256-cells_fired}
 
-xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
+xchannel vdd vss anode ibias clk rst_n pd cal_req hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p

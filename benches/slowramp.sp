@@ -25,6 +25,8 @@ Vclock clk_source 0 pulse(0 {min(1.62,vdd)} {trel-2u} 1n 1n 49n 100n 130)
 Rclock clk_source clk 50
 Vreset rst_source 0 pwl(0 0 {trel} 0 {trel+1n} {min(1.62,vdd)})
 Rreset rst_source rst_n 50
+Vpd pd 0 0
+Vcal_req cal_req 0 0
 
 * REFERENCE CURRENT
 Iref 0 ibias 20u
@@ -47,7 +49,7 @@ xcell anode cathode photon sipm_cell
 Iramp 0 anode pwl(0 0 1.0605m 0 1.0613m {idc_start} 1.0643m {idc_stop})
 Btrip trip 0 v=(time>1.0613m)*v(hit)
 
-xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
+xchannel vdd vss anode ibias clk rst_n pd cal_req hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p

@@ -26,6 +26,8 @@ Vclock clk_source 0 pulse(0 1.62 0 1n 1n 49n 100n)
 Rclock clk_source clk 50
 Vreset rst_source 0 pwl(0 0 1u 0 1.001u 1.62)
 Rreset rst_source rst_n 50
+Vpd pd 0 0
+Vcal_req cal_req 0 0
 
 * REFERENCE CURRENT
 Iref 0 ibias 20u
@@ -39,7 +41,7 @@ xsupply sipm_bias ramp sipm_supply
 xbody anode cathode sipm_bias sipm_body cpad={cpad}
 xidle anode cathode sipm_idle cells={cells_idle}
 
-xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
+xchannel vdd vss anode ibias clk rst_n pd cal_req hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p

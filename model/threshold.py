@@ -37,7 +37,7 @@ CALIBRATION = """medlar-pulse threshold bench: power-up calibration with the log
 .option reltol=1e-3
 .param vdd_start=0 trel={{min(1.62,vdd)/vdd*1u}} ramp_from=0 tramp=20u cpad=3p cells_idle=256
 
-xchannel vdd vss anode ibias clk rst_n hit cal_done cal_fault medlar_channel
+xchannel vdd vss anode ibias clk rst_n pd cal_req hit cal_done cal_fault medlar_channel
 Chit hit vss 2p
 Cdone cal_done vss 1p
 Cfault cal_fault vss 1p

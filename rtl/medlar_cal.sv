@@ -3,6 +3,8 @@ module medlar_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       hit,
+  input  logic       pd,
+  input  logic       cal_req,
   output logic [5:0] code,
   output logic       cal_done,
   output logic       cal_fault

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module medlar_cal_cosim (
-  input  logic [2:0] din,   // {hit, rst_n, clk}
+  input  logic [4:0] din,   // {cal_req, pd, hit, rst_n, clk}
   output logic [7:0] dout   // {cal_fault, cal_done, code}
 );
 
@@ -14,6 +14,8 @@ module medlar_cal_cosim (
     .clk      (din[0]),
     .rst_n    (din[1]),
     .hit      (din[2]),
+    .pd       (din[3]),
+    .cal_req  (din[4]),
     .code     (code),
     .cal_done (cal_done),
     .cal_fault(cal_fault)

@@ -41,6 +41,8 @@ module medlar_cal_tb;
     .clk      (clk),
     .rst_n    (rst_n),
     .hit      (hit),
+    .pd       (1'b0),
+    .cal_req  (1'b0),
     .code     (code),
     .cal_done (cal_done),
     .cal_fault(cal_fault)
