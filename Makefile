@@ -87,10 +87,14 @@ crossings: rtl layout merged
 # here, since model/long.py enters each run that left no figures as failed and then exits non-zero.
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 SUPPLIES = 1.62,1.71,1.8,1.89,1.98
+# The logic's wake count (WAKE_CYCLES at 10 MHz) and the longest recal_time of the modes bench.
+WAKE_US = 3
+RECAL_US = 8
 
 records: rtl layout merged
 	-signoff sim -j 5 $(CONFIG) model --corner $(CORNERS) --at vdd=$(SUPPLIES)
 	$(PYTHON) -m model.long build/signoff/medlar.sim.model/spec/model --supplies $(SUPPLIES) \
+	  --wake-us $(WAKE_US) --recal-us $(RECAL_US) \
 	  --run "make records on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # DATASHEET

@@ -1,5 +1,6 @@
 """Long records on the model from the model bench's runs (make records): spectra and count rates,
-linearity with the sensor's statistics, and the calibration over supplies."""
+linearity with the sensor's statistics, the calibration over supplies, and the counts that a wake
+and a recalibration cost a duty-cycled measurement."""
 
 import argparse
 import json
@@ -14,6 +15,8 @@ from model import bench, measure, records
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LINEARITY_PHOTONS = np.arange(1, 16)     # the range of the linearity row
+DUTY_RATES = (1e5, 3e5, 1e6, 3e6)        # photoelectrons a second while the source is lit
+DUTY_WINDOW = 200e-6                     # the measurement of the duty_power row
 FAILURES = (bench.BenchError, measure.WaveformError, FileNotFoundError, ValueError, KeyError)
 
 
@@ -68,6 +71,20 @@ def record(folder, events, seconds, linearity_events, out):
     }
 
 
+# DEAD TIME OF THE MODES
+def duty_losses(folder, wake, recal, windows):
+    """Counts a measurement window at each of DUTY_RATES, and the share lost to a wake and to a
+    recalibration, both placed at the window's start (the source lit as pd falls)."""
+    channel, _, _ = bench.channel_from_runs(folder)
+    rng = np.random.default_rng(bench.SEED)
+    rows = []
+    for rate in DUTY_RATES:
+        whole, (wake_lost, recal_lost) = records.window_counts(channel, rng, rate, DUTY_WINDOW,
+                                                               [(0.0, wake), (0.0, recal)], windows)
+        rows.append((rate, whole, 100.0 * wake_lost / whole, 100.0 * recal_lost / whole))
+    return rows
+
+
 # CALIBRATION OVER SUPPLIES
 def calibration(folder):
     """What the model bench found at one supply: its figures and the codes of the search."""
@@ -98,6 +115,9 @@ def main():
     parser.add_argument("--events", type=int, default=100000)
     parser.add_argument("--seconds", type=float, default=0.05)
     parser.add_argument("--linearity-events", type=int, default=10000)
+    parser.add_argument("--wake-us", type=float, required=True, help="hit held low after pd falls")
+    parser.add_argument("--recal-us", type=float, required=True, help="hit held low by a recalibration")
+    parser.add_argument("--duty-windows", type=int, default=200)
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--table", default="doc/model_records.rst")
     parser.add_argument("--run", default="", help="words that name the runs, for the table")
@@ -107,7 +127,7 @@ def main():
     own = corner_supplies(arguments.limits)
 
     failed = 0
-    long_rows, linearity_rows, supply_rows = [], [], []
+    long_rows, linearity_rows, supply_rows, duty_rows = [], [], [], []
     for corner in CORNERS:
         nominal = [supply for supply in supplies if float(supply) == own[corner]]
         try:
@@ -120,9 +140,14 @@ def main():
                               f"{figures['rate_1p5_ratio']:.3f}"])
             linearity_rows.append([corner, f"{figures['linearity_pct']:.2f}", f"{figures['gain_15']:.3f}",
                                    f"{figures['rms_15']:.2f}", f"{figures['error_15_pct']:.2f}"])
+            for rate, whole, wake_pct, recal_pct in duty_losses(
+                    folder_of(runs, corner, nominal[0]), arguments.wake_us * 1e-6, arguments.recal_us * 1e-6,
+                    arguments.duty_windows):
+                duty_rows.append([corner, f"{rate * 1e-6:g}", f"{whole:.1f}", f"{wake_pct:.2f}", f"{recal_pct:.2f}"])
         except FAILURES as error:
             long_rows.append(failed_row(corner, error, 7))
             linearity_rows.append(failed_row(corner, error, 5))
+            duty_rows.append(failed_row(corner, error, 5))
             failed += 1
         for supply in supplies:
             folder = folder_of(runs, corner, supply)
@@ -189,6 +214,22 @@ def main():
     ]
     lines += list_table(["Corner, supply", "A1 (mV)", "A1 error (%)", "Trip code", "Code", "Threshold (pe)",
                          "Count ratio", "Peaks"], supply_rows)
+    lines += [
+        "Counts lost to a wake and a recalibration",
+        "-----------------------------------------",
+        "",
+        f"At each corner's own supply: {arguments.duty_windows} measurement windows of "
+        f"{DUTY_WINDOW * 1e6:g} us at each rate of",
+        "photoelectrons, with the sensor's dark counts, crosstalk, afterpulses and the noise, counted",
+        "at the calibrated threshold. The host lights the source as pd falls, so hit stays low for the",
+        f"first {arguments.wake_us:g} us of the window (the logic's wake count), and a recalibration asked",
+        f"for at the start of a window holds hit low for {arguments.recal_us:g} us. The losses are in percent",
+        "of the window's counts. A host that waits for cal_done before it lights the source loses",
+        "nothing but the time.",
+        "",
+    ]
+    lines += list_table(["Corner", "Rate (Mcps)", "Counts a window", "Lost to the wake (%)",
+                         "Lost to a recalibration (%)"], duty_rows)
     pathlib.Path(arguments.table).write_text("\n".join(lines))
     print("\n".join(lines))
     if failed:

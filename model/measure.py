@@ -141,19 +141,22 @@ def photoelectron_peaks(centres, tolerance=0.25):
 
 
 # COUNTS
-def count_crossings(wave, depths, hysteresis):
-    """Comparator counts of a falling waveform, one for each threshold depth under zero.
+def comparator_sets(wave, depth, hysteresis):
+    """Sample indices at which the comparator sets on a falling waveform.
 
-    The comparator sets when wave falls below -depth and resets when it rises above
-    -depth + hysteresis; each set after a reset is one count.
+    It sets when wave falls below -depth and resets when it rises above -depth + hysteresis;
+    a waveform that starts below -depth sets at its first sample.
     """
     wave = np.asarray(wave, dtype=float)
-    counts = np.zeros(len(depths), dtype=int)
-    for index, depth in enumerate(depths):
-        sets = wave < -depth
-        resets = wave > -depth + hysteresis
-        marks = np.where(sets, 1, np.where(resets, -1, 0))
-        last = np.maximum.accumulate(np.where(marks != 0, np.arange(wave.size), -1))
-        state = np.where(last >= 0, marks[np.maximum(last, 0)] == 1, False)
-        counts[index] = int(np.count_nonzero(state[1:] & ~state[:-1]) + int(state[0]))
-    return counts
+    sets = wave < -depth
+    resets = wave > -depth + hysteresis
+    marks = np.where(sets, 1, np.where(resets, -1, 0))
+    last = np.maximum.accumulate(np.where(marks != 0, np.arange(wave.size), -1))
+    state = np.where(last >= 0, marks[np.maximum(last, 0)] == 1, False)
+    rises = np.flatnonzero(state[1:] & ~state[:-1]) + 1
+    return np.concatenate(([0], rises)) if state.size and state[0] else rises
+
+
+def count_crossings(wave, depths, hysteresis):
+    """Comparator counts of a falling waveform, one for each threshold depth under zero."""
+    return np.array([comparator_sets(wave, depth, hysteresis).size for depth in depths], dtype=int)

@@ -88,19 +88,10 @@ def count_rate(channel, rng, duration, codes):
         parts += sensor.burst([(int(rng.integers(photons.CELLS)), float(start))])
     parts.sort()
 
-    clusters, current = [], []
-    for part in parts:
-        if current and part[0] - current[-1][0] > SUPPORT:
-            clusters.append(current)
-            current = []
-        current.append(part)
-    if current:
-        clusters.append(current)
-
     counts = np.zeros(len(codes), dtype=int)
     busy = 0.0
     noise = channel.noise_record(rng, 1 << 20)
-    for cluster in clusters:
+    for cluster in clusters_of(parts):
         grid = np.arange(cluster[0][0] - 20e-9, cluster[-1][0] + SUPPORT, channel.step)
         offset = int(rng.integers(noise.size - grid.size))
         wave = superpose(time, pulse, cluster, grid) + noise[offset:offset + grid.size]
@@ -132,3 +123,54 @@ def linearity(channel, rng, events, counts):
             peaks[index] = deepest(parts, a1, time, pulse, grid) + sigma * rng.standard_normal()
         means[row], spreads[row] = peaks.mean(), peaks.std()
     return means, spreads
+
+
+def window_counts(channel, rng, rate, window, spans, windows):
+    """Mean counts a measurement window under steady light, over the whole window and inside each span.
+
+    Each window holds Poisson light at rate photoelectrons a second on random cells and the
+    sensor's dark counts, from LEAD before its start, with crosstalk and afterpulses. The
+    comparator runs at the calibrated threshold with its hysteresis and noise, and a count is the
+    instant at which it sets. spans are (start, stop) from the window's start: the dead time of a
+    wake or a recalibration, in which the channel's hit stays low and those counts are lost.
+    """
+    time, pulse = channel.pulse()
+    keep = time < SUPPORT
+    pulse = pulse[keep]
+    step = channel.step
+    depth = channel.depth(channel.code)
+    noise = channel.noise_record(rng, 1 << 20)
+    sensor = Sensor(rng, channel.cell)
+    whole, inside = 0, np.zeros(len(spans), dtype=int)
+    for _ in range(windows):
+        light = rng.poisson(rate * (window + LEAD))
+        dark = rng.poisson(sensor.stats.dark_rate * (window + LEAD))
+        primaries = [(int(cell), float(start)) for cell, start in
+                     zip(rng.integers(photons.CELLS, size=light + dark), rng.uniform(-LEAD, window, light + dark))]
+        parts = sorted(sensor.burst(primaries))
+        for cluster in clusters_of(parts):
+            origin = cluster[0][0] - 20e-9
+            wave = np.zeros(int((cluster[-1][0] - origin) / step) + pulse.size + 1)
+            for start, size in cluster:
+                first = int(round((start - origin) / step))
+                wave[first:first + pulse.size] += size * pulse
+            if wave.size > noise.size:
+                raise ValueError(f"a cluster of {wave.size * step * 1e6:.0f} us outgrows the noise record")
+            offset = int(rng.integers(noise.size - wave.size + 1))
+            wave += noise[offset:offset + wave.size]
+            counted = origin + step * measure.comparator_sets(wave, depth, channel.hysteresis)
+            counted = counted[(counted >= 0.0) & (counted < window)]
+            whole += counted.size
+            inside += [np.count_nonzero((counted >= low) & (counted < high)) for low, high in spans]
+    return whole / windows, inside / windows
+
+
+def clusters_of(parts):
+    """parts, sorted by time, in groups whose pulses overlap (gaps under SUPPORT)."""
+    clusters, current = [], []
+    for part in parts:
+        if current and part[0] - current[-1][0] > SUPPORT:
+            clusters.append(current)
+            current = []
+        current.append(part)
+    return clusters + [current] if current else clusters

@@ -8,7 +8,7 @@ from scipy import stats
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.channel import Channel  # noqa: E402
-from model.measure import (WaveformError, count_crossings, line_deviation_pct, pulse_peak,  # noqa: E402
+from model.measure import (WaveformError, comparator_sets, count_crossings, line_deviation_pct, pulse_peak,  # noqa: E402
                            read_wrdata, relative_error_pct, spectrum_peaks, worst)
 from model.sensor import Array, Microcell  # noqa: E402
 
@@ -116,6 +116,18 @@ def test_hysteresis_holds_a_noisy_edge(hysteresis, expected):
     # the edge dips under -1.0 V, comes back to -0.9 V and falls on to -1.6 V
     wave = waveform([(0, 0.0), (10, 0.0), (22, -1.2), (25, -0.9), (32, -1.6), (70, 0.0), (80, 0.0)])
     assert count_crossings(wave, [1.0], hysteresis).tolist() == [expected]
+
+
+def test_sets_fall_where_each_pulse_crosses():
+    # pulses of 1, 2 and 1 start at samples 20, 80 and 140 and reach their depth 10 samples later
+    wave = staircase([1, 2, 1])
+    sets = comparator_sets(wave, 0.5, 0.2)
+    assert sets.size == 3
+    assert np.all((sets > [20, 80, 140]) & (sets < [30, 90, 150]))
+
+
+def test_a_record_that_starts_low_sets_at_once():
+    assert comparator_sets([-1.0, -1.0, 0.0, -1.0], 0.5, 0.2).tolist() == [0, 3]
 
 
 # WORST AND RELATIVE ERROR
