@@ -22,9 +22,11 @@ xdecap vdd vss medlar_decap
 
 * HIT OUTPUT
 * hit is passed only while cal_done is high, so votes, power-down and wake never reach the pin.
+* pd blocks it at once, because cal_done falls only after the logic's synchroniser while the
+* analog blocks turn off at the pin's edge.
 xhit_n comp_out vss vss vdd vdd hit_n sky130_fd_sc_hd__inv_1
 xdone_n done_raw vss vss vdd vdd done_n sky130_fd_sc_hd__inv_1
-xhit_pin hit_n done_n vss vss vdd vdd hit sky130_fd_sc_hd__nor2_4
+xhit_pin hit_n done_n pd_core vss vss vdd vdd hit sky130_fd_sc_hd__nor3_4
 xhit_logic hit_n vss vss vdd vdd hit_sync_in sky130_fd_sc_hd__inv_1
 
 * LOGIC INPUTS
