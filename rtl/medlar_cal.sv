@@ -1,5 +1,7 @@
-// Power-up search for the comparator trip code that sets the threshold DAC.
-module medlar_cal (
+// Search for the comparator trip code that sets the threshold DAC, at power-up and on request.
+module medlar_cal #(
+  parameter int WAKE_CYCLES = 30  // analog wake after pd falls, 3 us at 10 MHz
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       hit,
@@ -10,39 +12,68 @@ module medlar_cal (
   output logic       cal_fault
 );
 
-  localparam int         SETTLE_CYCLES = 30;  // bias tree, baseline and replica settle after power-up
-  localparam logic [5:0] PARK_OFFSET   = 6'd8;
-  localparam logic [5:0] MARGIN        = 6'd9;  // 8 to 9 codes under the trip, half a photoelectron at tt
-  localparam logic [2:0] LAST_SINGLE   = 3'd3;  // bits 5 to 3 take one vote each
+  localparam int         SETTLE_CYCLES   = 30;  // bias tree, baseline and replica settle after power-up
+  localparam int         RESETTLE_CYCLES = 4;   // DAC from the calibrated code to the first park code
+  localparam int         LONGEST_WAIT    = (SETTLE_CYCLES > WAKE_CYCLES) ? SETTLE_CYCLES : WAKE_CYCLES;
+  localparam int         COUNT_BITS      = $clog2(LONGEST_WAIT);
+  localparam logic [5:0] PARK_OFFSET     = 6'd8;
+  localparam logic [5:0] MARGIN          = 6'd9;  // 8 to 9 codes under the trip, half a photoelectron at tt
+  localparam logic [2:0] LAST_SINGLE     = 3'd3;  // bits 5 to 3 take one vote each at power-up
 
   typedef enum logic [2:0] {
     SETTLE,
     VOTE,
     APPLY,
     SIGNAL,
-    DONE
+    DONE,
+    SLEEP,
+    WAKE
   } state_t;
 
-  state_t     state;
-  logic [4:0] settle_count;
-  logic [1:0] phase;          // 0 park, 1 trial, 2 and 3 wait for the synchroniser
-  logic [2:0] bit_index;
-  logic [1:0] vote_count;
-  logic [1:0] misses;
-  logic [5:0] trip;           // decided bits, the bit under test and below are zero
-  logic       hit_meta;
-  logic       hit_sync;
+  state_t                state;
+  logic [COUNT_BITS-1:0] count;  // settle or wake cycles left
+  logic [1:0]            phase;  // 0 park, 1 trial, 2 and 3 wait for the synchroniser
+  logic [2:0]            bit_index;
+  logic [1:0]            vote_count;
+  logic [1:0]            misses;
+  logic [5:0]            trip;   // decided bits, the bit under test and below are zero
+  logic                  done;   // cal_done before the power-down gate
+  logic [5:0]            kept;   // last calibrated code, 0 before the first
+  logic                  calibrated;
+  logic                  recal;
+  logic                  pending;
+  logic                  hit_meta;
+  logic                  hit_sync;
+  logic                  pd_meta;
+  logic                  pd_sync;
+  logic                  req_last;
 
-  // SYNCHRONISER
+  // SYNCHRONISERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hit_meta <= 1'b0;
       hit_sync <= 1'b0;
+      pd_meta  <= 1'b0;
+      pd_sync  <= 1'b0;
     end else begin
       hit_meta <= hit;
       hit_sync <= hit_meta;
+      pd_meta  <= pd;
+      pd_sync  <= pd_meta;
     end
   end
+
+  // REQUEST EDGE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      req_last <= 1'b0;
+    else
+      req_last <= cal_req;
+  end
+
+  logic request;
+
+  assign request = cal_req && !req_last;
 
   // TRIAL AND PARK CODES
   // The trial sets every bit below the one under test, so a miss (no hit) keeps the bit.
@@ -54,6 +85,10 @@ module medlar_cal (
     return (trial >= PARK_OFFSET) ? trial - PARK_OFFSET : 6'd0;
   endfunction
 
+  // VOTE RULES
+  // At power-up a bit below LAST_SINGLE takes the majority of three votes. A recalibration
+  // runs among dark pulses, which only add hits: a bit reads hit after three hits, and the
+  // first miss decides it.
   logic [5:0] trial;
   logic       miss;
   logic       majority_vote;
@@ -63,35 +98,70 @@ module medlar_cal (
 
   assign trial         = trial_of(trip, bit_index);
   assign miss          = !hit_sync;
-  assign majority_vote = (bit_index < LAST_SINGLE);
-  assign last_vote     = !majority_vote || (vote_count == 2'd2);
+  assign majority_vote = !recal && (bit_index < LAST_SINGLE);
+  assign last_vote     = recal ? (miss || vote_count == 2'd2) : (!majority_vote || vote_count == 2'd2);
   assign bit_value     = majority_vote ? ((misses + miss) >= 2) : miss;
   assign next_trip     = trip | ({5'd0, bit_value} << bit_index);
 
-  // SEARCH
+  // MODE CHANGES
+  logic wake_over;
+  logic recalibrate;
+
+  assign wake_over   = (state == WAKE) && (count == '0);
+  assign recalibrate = calibrated && ((state == DONE && request) || (wake_over && (pending || request)));
+
+  // SEARCH AND MODES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= SETTLE;
-      settle_count <= '0;
-      phase        <= '0;
-      bit_index    <= 3'd5;
-      vote_count   <= '0;
-      misses       <= '0;
-      trip         <= '0;
-      code         <= '0;
-      cal_done     <= 1'b0;
-      cal_fault    <= 1'b0;
+      state      <= SETTLE;
+      count      <= COUNT_BITS'(SETTLE_CYCLES - 1);
+      phase      <= '0;
+      bit_index  <= 3'd5;
+      vote_count <= '0;
+      misses     <= '0;
+      trip       <= '0;
+      code       <= '0;
+      done       <= 1'b0;
+      cal_fault  <= 1'b0;
+      kept       <= '0;
+      calibrated <= 1'b0;
+      recal      <= 1'b0;
+      pending    <= 1'b0;
+    end else if (pd_sync && state != SLEEP) begin
+      // Everything for the power-down is set on this edge, because the clock may stop soon
+      // after. A search is dropped, and an interrupted recalibration waits for the wake.
+      state      <= SLEEP;
+      code       <= kept;
+      done       <= 1'b0;
+      pending    <= pending || request || recal;
+      recal      <= 1'b0;
+      bit_index  <= 3'd5;
+      vote_count <= '0;
+      misses     <= '0;
+      trip       <= '0;
+    end else if (recalibrate) begin
+      // The request edge already parks the DAC, so it is the first of the settle cycles.
+      state      <= SETTLE;
+      count      <= COUNT_BITS'(RESETTLE_CYCLES - 2);
+      code       <= park_of(trial_of(6'd0, 3'd5));
+      done       <= 1'b0;
+      recal      <= 1'b1;
+      pending    <= 1'b0;
+      bit_index  <= 3'd5;
+      vote_count <= '0;
+      misses     <= '0;
+      trip       <= '0;
     end else begin
       case (state)
         // Park for the first trial during the wait, so thr has long settled from the
         // step away from code 0 before the first vote.
         SETTLE: begin
           code <= park_of(trial);
-          if (settle_count == 5'(SETTLE_CYCLES - 1)) begin
+          if (count == '0) begin
             phase <= '0;
             state <= VOTE;
           end else begin
-            settle_count <= settle_count + 5'd1;
+            count <= count - 1'b1;
           end
         end
 
@@ -126,14 +196,46 @@ module medlar_cal (
         end
 
         SIGNAL: begin
-          cal_done  <= 1'b1;
-          cal_fault <= (trip == 6'd63) || (trip < MARGIN);
-          state     <= DONE;
+          done       <= 1'b1;
+          cal_fault  <= (trip == 6'd63) || (trip < MARGIN);
+          kept       <= code;
+          calibrated <= 1'b1;
+          recal      <= 1'b0;
+          state      <= DONE;
+        end
+
+        SLEEP: begin
+          pending <= pending || request;
+          if (!pd_sync) begin
+            count <= COUNT_BITS'(WAKE_CYCLES - 1);
+            state <= WAKE;
+          end
+        end
+
+        // A wake with no finished calibration behind it is followed by the whole power-up
+        // calibration, settle wait included.
+        WAKE: begin
+          pending <= pending || request;
+          if (!wake_over) begin
+            count <= count - 1'b1;
+          end else if (!calibrated) begin
+            count   <= COUNT_BITS'(SETTLE_CYCLES - 1);
+            pending <= 1'b0;
+            state   <= SETTLE;
+          end else begin
+            done  <= 1'b1;
+            state <= DONE;
+          end
         end
 
         default: ;
       endcase
     end
   end
+
+  // POWER-DOWN GATE
+  // cal_done follows pd itself rather than its synchronised copy, so the hit pin is blanked
+  // from the moment the analog side starts to power down.
+  assign cal_done = done && !pd;
 
 endmodule
