@@ -24,7 +24,9 @@ set_output_delay {*}$outside -max 2.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# hit goes through a two-flop synchroniser and rst_n clears the registers at any time.
-# Both keep a 10 ns bound on the wire and lose their hold and removal checks.
-set_max_delay 10 -ignore_clock_latency -from $inputs
-set_false_path -hold -from $inputs
+# hit and pd go through two-flop synchronisers and rst_n clears the registers at any time.
+# They keep a 10 ns bound on the wire, which also holds pd's gate on cal_done, and lose
+# their hold and removal checks. cal_req is synchronous and keeps the budgets above.
+set asynchronous [get_ports {hit pd rst_n}]
+set_max_delay 10 -ignore_clock_latency -from $asynchronous
+set_false_path -hold -from $asynchronous
