@@ -1,4 +1,4 @@
-// Self-checking testbench of medlar_cal against a delayed comparator with hysteresis.
+// Self-checking testbench of medlar_cal against a delayed comparator with hysteresis and dark pulses.
 `timescale 1ns / 1ps
 
 module medlar_cal_tb;
@@ -10,10 +10,16 @@ module medlar_cal_tb;
   localparam int CAL_CYCLES    = 80;
   localparam int MARGIN        = 9;
   localparam int FIRST_TRIAL   = SETTLE_CYCLES + 1;
+  localparam int WAKE_CYCLES   = 30;
+  localparam int FIRST_PARK    = 23;
+  localparam int PULSE_CODES   = 18;   // one photoelectron, twice the margin
+  localparam real PULSE_NS     = 50.0;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       hit;
+  logic       pd = 1'b0;
+  logic       cal_req = 1'b0;
   logic [5:0] code;
   logic       cal_done;
   logic       cal_fault;
@@ -28,6 +34,10 @@ module medlar_cal_tb;
   logic [VOTES-1:0] flip_votes = '0;
   bit         decoy = 1'b0;            // invert hit away from the sample edge
   logic       decoy_flip = 1'b0;
+  int         pulses_on = 0;           // dark pulses under way
+  logic       dark;
+  logic       garbage = 1'b0;          // comparator output while powered down
+  bit         clock_on = 1'b1;
 
   int         cases = 0;
   int         failures = 0;
@@ -41,29 +51,57 @@ module medlar_cal_tb;
     .clk      (clk),
     .rst_n    (rst_n),
     .hit      (hit),
-    .pd       (1'b0),
-    .cal_req  (1'b0),
+    .pd       (pd),
+    .cal_req  (cal_req),
     .code     (code),
     .cal_done (cal_done),
     .cal_fault(cal_fault)
   );
 
+  // A stopped clock finishes its high phase and stays low, on the same grid of edges.
   always begin
-    #(period / 2.0) clk = ~clk;
+    #(period / 2.0);
+    if (clock_on || clk)
+      clk = ~clk;
   end
 
   // COMPARATOR MODEL
   // Transport delay, so every code reaches the comparator exactly answer_delay after the edge.
   always @(code) seen_code <= #(answer_delay) code;
 
-  always @(seen_code or trip) begin
-    if (int'(seen_code) >= trip)
+  // A dark pulse lifts the signal by one photoelectron. Inside the band the comparator keeps
+  // the hit after the pulse has gone, until the code drops below the band.
+  assign dark = (pulses_on > 0);
+
+  always @(seen_code or trip or dark) begin
+    if (int'(seen_code) + (dark ? PULSE_CODES : 0) >= trip)
       held = 1'b1;
-    else if (int'(seen_code) < trip - HYSTERESIS)
+    else if (int'(seen_code) + (dark ? PULSE_CODES : 0) < trip - HYSTERESIS)
       held = 1'b0;
   end
 
-  assign hit = held ^ flip ^ decoy_flip;
+  // Garbage starts a cycle after pd rises, so the votes already under way stay clean.
+  always @(posedge pd) begin
+    #(period);
+    while (pd) begin
+      garbage = ~garbage;
+      #37;
+    end
+    garbage = 1'b0;
+  end
+
+  assign hit = held ^ flip ^ decoy_flip ^ garbage;
+
+  task automatic dark_pulse(input real start_ns);
+    fork
+      begin
+        #(start_ns);
+        pulses_on++;
+        #(PULSE_NS);
+        pulses_on--;
+      end
+    join_none
+  endtask
 
   // EDGE COUNT AND INJECTED ERRORS
   // The first synchroniser flop must sample the trial answer exactly one edge after the
@@ -248,6 +286,622 @@ module medlar_cal_tb;
       fail("outputs moved while reset was held");
   endtask
 
+  // SEARCH PLANS
+  // Expected code at each edge of a search against the clean comparator model. The power-up
+  // plan counts edges from reset release, the recalibration plan from the request edge.
+  logic [5:0] powerup_plan[0:CAL_CYCLES];
+  logic [5:0] recal_plan[0:CAL_CYCLES];
+  int         recal_length;
+  logic       plan_fault;
+  logic [5:0] plan_code;
+
+  function automatic logic compare(input logic state, input int level, input int trip_code);
+    if (level >= trip_code)
+      return 1'b1;
+    if (level < trip_code - HYSTERESIS)
+      return 1'b0;
+    return state;
+  endfunction
+
+  function automatic int plan_recal(input int trip_code);
+    int   decided = 0;
+    int   edge_index = 4;
+    int   final_code;
+    logic state = 1'b0;
+
+    for (int step = 0; step < 4; step++)
+      recal_plan[step] = FIRST_PARK;
+
+    for (int index = 5; index >= 0; index--) begin
+      int trial = decided | ((1 << index) - 1);
+      bit read_hit = 1'b1;
+      for (int vote = 0; vote < 3 && read_hit; vote++) begin
+        state    = compare(state, park_of(trial), trip_code);
+        state    = compare(state, trial, trip_code);
+        read_hit = state;
+        for (int step = 0; step < 3; step++)
+          recal_plan[edge_index + step] = trial;
+        recal_plan[edge_index + 3] = park_of(trial);
+        edge_index += 4;
+      end
+      if (!read_hit)
+        decided |= 1 << index;
+      if (index > 0)
+        recal_plan[edge_index - 1] = park_of(decided | ((1 << (index - 1)) - 1));
+      else
+        recal_plan[edge_index - 1] = trial;
+    end
+
+    final_code = (decided >= MARGIN) ? decided - MARGIN : 0;
+    recal_plan[edge_index]     = final_code;
+    recal_plan[edge_index + 1] = final_code;
+    return edge_index + 1;
+  endfunction
+
+  task automatic plan_searches(input int trip_code);
+    logic [6:0] expected = reference(trip_code);
+    for (int edge_index = 1; edge_index <= CAL_CYCLES - 2; edge_index++)
+      powerup_plan[edge_index] = schedule[edge_index];
+    powerup_plan[0]              = '0;
+    powerup_plan[CAL_CYCLES - 1] = expected[5:0];
+    powerup_plan[CAL_CYCLES]     = expected[5:0];
+    plan_code    = expected[5:0];
+    plan_fault   = expected[6];
+    recal_length = plan_recal(trip_code);
+    if (recal_plan[recal_length] !== plan_code)
+      fail($sformatf("recalibration plan ends on %0d, power-up plan on %0d",
+                     recal_plan[recal_length], plan_code));
+  endtask
+
+  // MODE REFERENCE
+  // Replays the plans edge by edge and follows pd and cal_req as the port table describes.
+  typedef enum {SEARCHING, CALIBRATED, ASLEEP, WAKING} mode_t;
+
+  mode_t      ref_mode;
+  bit         ref_recal;
+  int         ref_step;
+  int         ref_wake;
+  bit         ref_calibrated;
+  bit         ref_pending;
+  logic [5:0] ref_code;
+  logic [5:0] ref_kept;
+  logic       ref_done;
+  logic       ref_fault;
+  logic       ref_pd_meta;
+  logic       ref_pd_sync;
+  logic       ref_req_last;
+  bit         mode_check = 1'b0;
+
+  function automatic void ref_sleep(input bit request);
+    ref_pending = ref_pending || request || (ref_mode == SEARCHING && ref_recal);
+    ref_mode    = ASLEEP;
+    ref_code    = ref_kept;
+    ref_done    = 1'b0;
+  endfunction
+
+  function automatic void ref_start(input bit recal);
+    ref_mode    = SEARCHING;
+    ref_recal   = recal;
+    ref_step    = 0;
+    ref_pending = 1'b0;
+    ref_done    = 1'b0;
+    if (recal)
+      ref_code = recal_plan[0];
+  endfunction
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_mode       = SEARCHING;
+      ref_recal      = 1'b0;
+      ref_step       = 0;
+      ref_wake       = 0;
+      ref_calibrated = 1'b0;
+      ref_pending    = 1'b0;
+      ref_code       = '0;
+      ref_kept       = '0;
+      ref_done       = 1'b0;
+      ref_fault      = 1'b0;
+      ref_pd_meta    = 1'b0;
+      ref_pd_sync    = 1'b0;
+      ref_req_last   = 1'b0;
+    end else begin
+      bit seen;
+      bit request;
+      seen         = ref_pd_sync;
+      request      = cal_req && !ref_req_last;
+      ref_pd_sync  = ref_pd_meta;
+      ref_pd_meta  = pd;
+      ref_req_last = cal_req;
+
+      case (ref_mode)
+        SEARCHING: begin
+          if (seen) begin
+            ref_sleep(request);
+          end else begin
+            ref_step++;
+            ref_code = ref_recal ? recal_plan[ref_step] : powerup_plan[ref_step];
+            if (ref_step == (ref_recal ? recal_length : CAL_CYCLES)) begin
+              ref_mode       = CALIBRATED;
+              ref_done       = 1'b1;
+              ref_fault      = plan_fault;
+              ref_kept       = ref_code;
+              ref_calibrated = 1'b1;
+            end
+          end
+        end
+
+        CALIBRATED: begin
+          if (seen) begin
+            ref_sleep(request);
+          end else if (request) begin
+            ref_start(1'b1);
+          end
+        end
+
+        ASLEEP: begin
+          ref_pending = ref_pending || request;
+          if (!seen) begin
+            ref_mode = WAKING;
+            ref_wake = 0;
+          end
+        end
+
+        WAKING: begin
+          if (seen) begin
+            ref_sleep(request);
+          end else begin
+            ref_pending = ref_pending || request;
+            ref_wake++;
+            if (ref_wake == WAKE_CYCLES) begin
+              if (!ref_calibrated) begin
+                ref_start(1'b0);
+              end else if (ref_pending) begin
+                ref_start(1'b1);
+              end else begin
+                ref_mode = CALIBRATED;
+                ref_done = 1'b1;
+              end
+            end
+          end
+        end
+      endcase
+    end
+  end
+
+  // MODE CHECKS
+  task automatic check_outputs(input string when);
+    logic expected_done = ref_done && !pd && rst_n;
+    if (code !== ref_code || cal_done !== expected_done || cal_fault !== ref_fault)
+      fail($sformatf("%s at %0.1f ns: code=%0d done=%b fault=%b, expected code=%0d done=%b fault=%b",
+                     when, $realtime, code, cal_done, cal_fault, ref_code, expected_done,
+                     ref_fault));
+  endtask
+
+  always @(posedge clk) begin
+    #1;
+    if (mode_check)
+      check_outputs("edge");
+  end
+
+  // cal_done must follow pd and rst_n at once, with or without a clock.
+  always @(pd or rst_n) begin
+    #0.01;
+    if (mode_check)
+      check_outputs(pd ? "pd rise" : (rst_n ? "pd fall or release" : "reset"));
+  end
+
+  // EVENT DRIVERS
+  // Each event starts 1 ns after an edge and returns 1 ns after a later one. Waits go by
+  // time on the grid of edges, so they work with the clock stopped too.
+  bit    stop_in_power_down = 1'b0;
+  int    order_gaps[3] = '{2, 9, 35};
+  string event_names[3] = '{"pd", "cal_req", "rst_n"};
+  int pd_rises = 0;
+  int landings[3][5];                  // event (pd, cal_req, rst_n) by mode it landed in
+
+  function automatic int landing_mode();
+    case (ref_mode)
+      SEARCHING:  return ref_recal ? 2 : 0;
+      CALIBRATED: return 1;
+      ASLEEP:     return 3;
+      default:    return 4;
+    endcase
+  endfunction
+
+  task automatic wait_cycles(input int cycles);
+    #(period * cycles);
+  endtask
+
+  task automatic toggle_pd();
+    landings[0][landing_mode()]++;
+    #(period / 3.0);
+    pd = !pd;
+    if (pd) begin
+      int rise = ++pd_rises;
+      fork
+        begin
+          #(5.0 * period);
+          if (stop_in_power_down && pd && pd_rises == rise)
+            clock_on = 1'b0;
+        end
+      join_none
+    end else begin
+      clock_on = 1'b1;
+    end
+    #(period - period / 3.0);
+  endtask
+
+  // High for two edges. With the clock stopped neither the logic nor the reference sees it.
+  task automatic request_calibration();
+    if (clock_on)
+      landings[1][landing_mode()]++;
+    cal_req = 1'b1;
+    fork
+      begin
+        #(2.0 * period);
+        cal_req = 1'b0;
+      end
+    join_none
+    #(period);
+  endtask
+
+  task automatic pulse_reset();
+    landings[2][landing_mode()]++;
+    #(period * 0.37);
+    rst_n = 1'b0;
+    #(period * 1.5);
+    rst_n = 1'b1;
+    #(period * 0.13);
+  endtask
+
+  task automatic apply_event(input int event_code);
+    case (event_code)
+      0: toggle_pd();
+      1: request_calibration();
+      default: pulse_reset();
+    endcase
+  endtask
+
+  // Edges from now until cal_done is high, at most limit.
+  task automatic edges_to_done(output int taken, input int limit);
+    taken = 0;
+    while (cal_done !== 1'b1 && taken < limit) begin
+      @(posedge clk);
+      #1;
+      taken++;
+    end
+  endtask
+
+  // Resets, calibrates at power-up if asked, and leaves the time just after an edge.
+  task automatic start_mode_case(input int trip_code, input bit calibrate);
+    @(negedge clk);
+    mode_check = 1'b0;
+    rst_n      = 1'b0;
+    pd         = 1'b0;
+    clock_on   = 1'b1;
+    trip       = trip_code;
+    flip_votes = '0;
+    held       = 1'b0;
+    plan_searches(trip_code);
+    #1;
+    mode_check = 1'b1;
+    repeat (2) @(posedge clk);
+    #(period / 3.0);
+    rst_n = 1'b1;
+    @(posedge clk);
+    #1;
+    if (calibrate) begin
+      repeat (CAL_CYCLES + 2) @(posedge clk);
+      #1;
+    end
+  endtask
+
+  // Lets the logic come to rest and checks that it ends calibrated on the planned code.
+  // A last power-down then shows that no stale request is left behind.
+  task automatic finish_mode_case(input string what);
+    int taken;
+    cal_req = 1'b0;
+    if (pd)
+      toggle_pd();
+    wait_cycles(3 + WAKE_CYCLES + 2 * CAL_CYCLES + 10);
+    if (ref_mode != CALIBRATED || cal_done !== 1'b1 || code !== plan_code)
+      fail($sformatf("%s: ended with code=%0d done=%b", what, code, cal_done));
+    toggle_pd();
+    wait_cycles(10);
+    toggle_pd();
+    edges_to_done(taken, 3 * CAL_CYCLES);
+    if (taken != 3 + WAKE_CYCLES - 1)
+      fail($sformatf("%s: cal_done %0d edges after the last pd fall", what, taken + 1));
+    mode_check = 1'b0;
+  endtask
+
+  // Brings the logic to one of the five modes and applies the three events in the given
+  // order, with a gap after each.
+  task automatic order_case(input int first, input int second, input int third, input int start,
+                            input int gap, input int trip_code);
+    string what = $sformatf("order %0d%0d%0d from mode %0d, gap %0d, clock %s", first, second,
+                            third, start, gap, stop_in_power_down ? "stopped" : "running");
+    cases++;
+    start_mode_case(trip_code, start != 0);
+    case (start)
+      0: wait_cycles(10 + gap);
+      2: begin
+        request_calibration();
+        wait_cycles(5 + gap);
+      end
+      3: begin
+        toggle_pd();
+        wait_cycles(8 + gap);
+      end
+      4: begin
+        toggle_pd();
+        wait_cycles(8);
+        toggle_pd();
+        wait_cycles(3 + gap % WAKE_CYCLES);
+      end
+      default: wait_cycles(gap);
+    endcase
+
+    apply_event(first);
+    wait_cycles(gap);
+    apply_event(second);
+    wait_cycles(gap);
+    apply_event(third);
+    wait_cycles(gap);
+    finish_mode_case(what);
+  endtask
+
+  // DARK PULSE CASES
+  // Runs one recalibration with pulses placed against the edges of one vote, and checks
+  // the code and how many votes the pulses added.
+  task automatic pulse_case(input string what, input int trip_code, input int vote,
+                            input real start_ns, input int added_votes);
+    int taken;
+    cases++;
+    start_mode_case(trip_code, 1'b1);
+    mode_check = 1'b0;
+    request_calibration();
+    // Now is 1 ns after the request edge, and each vote takes 4 edges from the first trial.
+    dark_pulse(period * (4 + 4 * vote) + start_ns - 1.0);
+    taken = 0;
+    while (cal_done !== 1'b1 && taken < 2 * CAL_CYCLES) begin
+      @(posedge clk);
+      #1;
+      taken++;
+    end
+    if (code !== plan_code || cal_fault !== plan_fault)
+      fail($sformatf("%s: code=%0d fault=%b, expected %0d and %b", what, code, cal_fault,
+                     plan_code, plan_fault));
+    if (taken != recal_length + 4 * added_votes)
+      fail($sformatf("%s: %0d edges from the request, expected %0d", what, taken,
+                     recal_length + 4 * added_votes));
+    $display("%s: %0d extra votes, code %0d", what, (taken - recal_length) / 4, code);
+  endtask
+
+  // DARK PULSE MONTE CARLO
+  // Votes of recalibrations against the clean answer of the same comparator, by where the
+  // trial code sits: in the band, under it within a pulse, or further down.
+  int votes_seen[3];
+  int votes_spoiled[3];
+  bit counting_votes = 1'b0;
+
+  always @(posedge clk) begin
+    if (counting_votes && dut.recal && dut.state == dut.VOTE && dut.phase == 2'd3) begin
+      int trial;
+      int where;
+      trial = dut.trial;
+      where = (trial >= trip - HYSTERESIS) ? 0 : (trial + PULSE_CODES >= trip) ? 1 : 2;
+      if (trial < trip) begin
+        votes_seen[where]++;
+        if (dut.hit_sync)
+          votes_spoiled[where]++;
+      end
+    end
+  end
+
+  // Trips from the margin to 62, where cal_fault stays low. Lower trips park at code 0,
+  // inside the band, where a latched hit is never released.
+  task automatic monte_carlo();
+    int   dark_gap_ns = 1000;          // 1e6/s
+    int   recals = 1000;
+    int   mc_seed = 11;
+    int   changed = 0;
+    int   by_codes[64];
+    int   longer = 0;
+    bit   pulses_running = 1'b1;
+    real  expected_changed = 0.0;
+    real  window[3] = '{PULSE_NS + period - answer_delay, PULSE_NS, 0.0};
+
+    void'($value$plusargs("dark_gap_ns=%d", dark_gap_ns));
+    void'($value$plusargs("recals=%d", recals));
+    start_mode_case(40, 1'b1);
+    mode_check = 1'b0;
+    foreach (by_codes[index])
+      by_codes[index] = 0;
+
+    fork
+      while (pulses_running) begin
+        #($dist_exponential(mc_seed, dark_gap_ns) + 0.5);
+        dark_pulse(0.0);
+      end
+    join_none
+
+    counting_votes = 1'b1;
+    for (int run = 0; run < recals; run++) begin
+      int   trip_code = MARGIN + $unsigned($random(mc_seed)) % (63 - MARGIN);
+      int   taken = 0;
+      real  p_wrong = 0.0;
+      trip = trip_code;
+      plan_searches(trip_code);
+
+      // First-order chance that a bit whose clean answer is a miss reads three hits.
+      for (int edge_index = 4; edge_index < recal_length - 2; edge_index += 4) begin
+        int trial = recal_plan[edge_index];
+        if (trial < trip_code) begin
+          int where = (trial >= trip_code - HYSTERESIS) ? 0 :
+                      (trial + PULSE_CODES >= trip_code) ? 1 : 2;
+          p_wrong += (1.0 - $exp(-window[where] / dark_gap_ns)) ** 3;
+        end
+      end
+      expected_changed += p_wrong;
+
+      wait_cycles(3);
+      request_calibration();
+      while (cal_done !== 1'b1 && taken < 2 * CAL_CYCLES) begin
+        @(posedge clk);
+        #1;
+        taken++;
+      end
+      if (cal_done !== 1'b1)
+        fail($sformatf("Monte Carlo run %0d: no cal_done", run));
+      if (taken > recal_length)
+        longer++;
+      if (code !== plan_code) begin
+        changed++;
+        by_codes[(int'(plan_code) - int'(code) + 64) % 64]++;
+      end
+    end
+    counting_votes = 1'b0;
+    pulses_running = 1'b0;
+
+    $display("dark pulse Monte Carlo: %0d recalibrations, %0.3g pulses a second of %0.0f ns, seed 11",
+             recals, 1e9 / dark_gap_ns, PULSE_NS);
+    $display("  votes on a clean miss read as hit: in the band %0d of %0d (%0.2f %%, window %0.0f ns)",
+             votes_spoiled[0], votes_seen[0], 100.0 * votes_spoiled[0] / votes_seen[0], window[0]);
+    $display("  under the band within a pulse %0d of %0d (%0.2f %%, window %0.0f ns), further down %0d of %0d",
+             votes_spoiled[1], votes_seen[1], 100.0 * votes_spoiled[1] / votes_seen[1], window[1],
+             votes_spoiled[2], votes_seen[2]);
+    $display("  recalibrations longer than without pulses %0d, on another code %0d (about %0.2f expected)",
+             longer, changed, expected_changed);
+    for (int delta = 1; delta < 64; delta++)
+      if (by_codes[delta] > 0)
+        $display("  %0d codes under the clean result: %0d", delta, by_codes[delta]);
+  endtask
+
+  // NAMED MODE CASES
+  int recal_shortest = 1000;
+  int recal_longest = 0;
+
+  task automatic recal_time_case(input int trip_code);
+    int taken;
+    cases++;
+    start_mode_case(trip_code, 1'b1);
+    request_calibration();
+    edges_to_done(taken, 2 * CAL_CYCLES);
+    if (taken != recal_length)
+      fail($sformatf("recalibration at trip %0d: %0d edges from the request edge, planned %0d",
+                     trip_code, taken, recal_length));
+    // cal_req rose one cycle before its edge
+    if ((taken + 1) * period - 1.0 > 10000.0)
+      fail($sformatf("recalibration at trip %0d: %0.0f ns from cal_req to cal_done", trip_code,
+                     (taken + 1) * period - 1.0));
+    recal_shortest = (taken < recal_shortest) ? taken : recal_shortest;
+    recal_longest  = (taken > recal_longest) ? taken : recal_longest;
+    finish_mode_case($sformatf("recalibration at trip %0d", trip_code));
+  endtask
+
+  // Power-down from the calibrated state, with or without a request while it lasts.
+  task automatic power_down_case(input int trip_code, input bit stop_clock, input bit with_request);
+    int taken;
+    int expected;
+    logic [5:0] kept_code;
+    cases++;
+    stop_in_power_down = stop_clock;
+    start_mode_case(trip_code, 1'b1);
+    kept_code = code;
+    toggle_pd();
+    wait_cycles(200);
+    if (stop_clock && (clock_on || clk !== 1'b0))
+      fail("clock still running in power-down");
+    if (code !== kept_code || cal_done !== 1'b0)
+      fail($sformatf("power-down: code %0d, was %0d, cal_done=%b", code, kept_code, cal_done));
+    if (with_request) begin
+      request_calibration();
+      wait_cycles(20);
+    end
+    toggle_pd();
+    // Two synchroniser edges and the one that starts the wake, 1 ns before the next edge.
+    expected = 3 + WAKE_CYCLES + (with_request ? recal_length : 0) - 1;
+    edges_to_done(taken, 3 * CAL_CYCLES);
+    if (taken != expected)
+      fail($sformatf("power-down (request %b): cal_done %0d edges after pd fell, expected %0d",
+                     with_request, taken + 1, expected + 1));
+    if (!with_request && code !== kept_code)
+      fail($sformatf("power-down: code %0d after the wake, was %0d", code, kept_code));
+    $display("pd fall to cal_done, %s, %s: %0d edges", with_request ? "request pending" : "no request",
+             stop_clock ? "clock stopped" : "clock running", taken + 1);
+    stop_in_power_down = 1'b0;
+    finish_mode_case("power-down");
+  endtask
+
+  // Power-down during a search: the DAC goes back to the kept code and the search reruns
+  // after the wake.
+  task automatic interrupted_case(input int trip_code, input bit recal, input int after);
+    int taken;
+    int expected;
+    cases++;
+    start_mode_case(trip_code, recal);
+    if (recal)
+      request_calibration();
+    wait_cycles(after);
+    toggle_pd();
+    wait_cycles(20);
+    toggle_pd();
+    expected = 3 + WAKE_CYCLES + (recal ? recal_length : CAL_CYCLES) - 1;
+    edges_to_done(taken, 3 * CAL_CYCLES);
+    if (taken != expected)
+      fail($sformatf("pd %0d cycles into a %s search: cal_done %0d edges after pd fell, expected %0d",
+                     after, recal ? "recalibration" : "power-up", taken + 1, expected + 1));
+    finish_mode_case("power-down during a search");
+  endtask
+
+  // cal_req held high starts one recalibration, and none if it was high through reset.
+  task automatic held_request_case(input int trip_code, input bit through_reset);
+    cases++;
+    if (through_reset) begin
+      cal_req = 1'b1;
+      start_mode_case(trip_code, 1'b0);
+      wait_cycles(CAL_CYCLES + 20);
+    end else begin
+      start_mode_case(trip_code, 1'b1);
+      cal_req = 1'b1;
+      wait_cycles(2 * CAL_CYCLES);
+    end
+    finish_mode_case("cal_req held high");
+  endtask
+
+  // A request on the edges around the end of the wake. offset 31 puts it on the last one.
+  task automatic wake_end_request_case(input int trip_code, input int offset);
+    int taken;
+    cases++;
+    start_mode_case(trip_code, 1'b1);
+    toggle_pd();
+    wait_cycles(10);
+    toggle_pd();
+    wait_cycles(offset);
+    request_calibration();
+    edges_to_done(taken, 3 * CAL_CYCLES);
+    if (offset < 31 && taken != recal_length + 31 - offset)
+      fail($sformatf("request %0d edges into the wake: cal_done %0d edges later", offset, taken));
+    finish_mode_case("request at the end of the wake");
+  endtask
+
+  // A request during a search changes nothing.
+  task automatic ignored_request_case(input int trip_code, input bit recal, input int after);
+    int taken;
+    cases++;
+    start_mode_case(trip_code, recal);
+    if (recal)
+      request_calibration();
+    wait_cycles(after);
+    request_calibration();
+    edges_to_done(taken, 3 * CAL_CYCLES);
+    if (taken != (recal ? recal_length : CAL_CYCLES - 1) - after - 1)
+      fail($sformatf("request %0d cycles into a %s search: cal_done %0d edges later", after,
+                     recal ? "recalibration" : "power-up", taken));
+    finish_mode_case("request during a search");
+  endtask
+
   // SEQUENCE
   initial begin
     rst_n = 1'b1;
@@ -285,7 +939,60 @@ module medlar_cal_tb;
       run_case(20 + cycles_before % 30, '0);
     end
 
+    // Every order of pd, cal_req and rst_n, the first of them landing in each mode.
+    for (int stop = 0; stop < 2; stop++) begin
+      stop_in_power_down = stop;
+      for (int permutation = 0; permutation < 6; permutation++) begin
+        int first;
+        int second;
+        first  = permutation / 2;
+        second = (first + 1 + permutation % 2) % 3;
+        for (int start = 0; start < 5; start++)
+          foreach (order_gaps[gap])
+            order_case(first, second, 3 - first - second, start, order_gaps[gap], 20 + cases % 14);
+      end
+    end
+    stop_in_power_down = 1'b0;
+
+    $display("event landings (power-up search, calibrated, recalibration, power-down, wake):");
+    for (int event_code = 0; event_code < 3; event_code++) begin
+      $display("  %s %0d %0d %0d %0d %0d", event_names[event_code], landings[event_code][0],
+               landings[event_code][1], landings[event_code][2], landings[event_code][3],
+               landings[event_code][4]);
+      for (int mode = 0; mode < 5; mode++)
+        if (landings[event_code][mode] == 0)
+          fail($sformatf("%s never landed in mode %0d", event_names[event_code], mode));
+    end
+
+    for (int trip_code = 0; trip_code <= NEVER; trip_code++)
+      recal_time_case(trip_code);
+
+    power_down_case(33, 1'b0, 1'b0);
+    power_down_case(33, 1'b1, 1'b0);
+    power_down_case(33, 1'b0, 1'b1);
+    power_down_case(47, 1'b0, 1'b1);
+    interrupted_case(33, 1'b0, 5);
+    interrupted_case(33, 1'b0, 60);
+    interrupted_case(33, 1'b1, 2);
+    interrupted_case(20, 1'b1, 40);
+    for (int offset = 28; offset <= 33; offset++)
+      wake_end_request_case(27, offset);
+    held_request_case(33, 1'b0);
+    held_request_case(33, 1'b1);
+    ignored_request_case(33, 1'b0, 5);
+    ignored_request_case(33, 1'b0, 40);
+    ignored_request_case(33, 1'b1, 30);
+    ignored_request_case(20, 1'b1, 50);
+
+    pulse_case("pulse on a sampling edge under the band", 40, 0, period - 25.0, 1);
+    pulse_case("pulse inside a vote window within the band", 33, 0, 45.0, 1);
+    pulse_case("pulse over the park code alone", 33, 0, -40.0, 0);
+
+    monte_carlo();
+
     $display("cycles from reset release to cal_done = %0d", measured_cycles);
+    $display("cycles from the request edge to cal_done in a recalibration, %0d to %0d",
+             recal_shortest, recal_longest);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -293,7 +1000,7 @@ module medlar_cal_tb;
   end
 
   initial begin
-    #5ms;
+    #200ms;
     $display("timeout");
     $fatal(1, "timeout");
   end
