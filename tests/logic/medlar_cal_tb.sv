@@ -699,8 +699,8 @@ module medlar_cal_tb;
     end
   end
 
-  // Trips from the margin to 62, where cal_fault stays low. Lower trips park at code 0,
-  // inside the band, where a latched hit is never released.
+  // Trips run from the margin to 62, where cal_fault stays low. Trips of 3 and under would
+  // also park at code 0 inside the band, where a latched hit is never released.
   task automatic monte_carlo();
     int   dark_gap_ns = 1000;          // 1e6/s
     int   recals = 1000;
