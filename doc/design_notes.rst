@@ -1281,3 +1281,213 @@ Run time of CI with the threshold rows
   steps through the 1 ms ramp and stops its clock 130 cycles after reset, the benches save only
   the vectors that they measure, and every long transient stops at its trip. No corner, sample
   or noise source was removed.
+
+Power-down and recalibration
+----------------------------
+
+The logic keeps the power-up search of the earlier notes unchanged edge for edge: with pd and
+cal_req low, cal_done rises 80 cycles after reset is released. Around it we added two modes, a
+power-down on pd and a recalibration on a rising edge of cal_req. The search registers, the vote
+logic and the code register are shared by both searches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code on the DAC
+     - cal_done
+     - Left on
+   * - SETTLE
+     - first park code (23)
+     - low
+     - 30 cycles at power-up, 4 cycles in a recalibration
+   * - VOTE, APPLY, SIGNAL
+     - park and trial codes, then the result
+     - low, high from SIGNAL
+     - the last decision
+   * - DONE (calibrated)
+     - result, kept
+     - high
+     - cal_req rising, or pd
+   * - SLEEP
+     - kept code (0 before the first calibration)
+     - low
+     - synchronised pd low
+   * - WAKE
+     - kept code
+     - low
+     - WAKE_CYCLES cycles (30, 3 us)
+
+pd is asynchronous and passes through a two-flop synchroniser, so the state machine acts on the
+third edge after pd rises (the fourth if the first edge sees pd metastable). On that edge it
+drops any search, puts the kept code back on the DAC and goes to SLEEP. Nothing in SLEEP needs
+the clock, which may stop from the fifth edge. cal_done is also gated by pd itself, outside the
+synchroniser, so the hit pin is blanked as soon as pd rises. This gate is the flow's worst setup
+path (pd to cal_done under the 10 ns bound of the asynchronous inputs).
+
+Once the synchronised pd is low, the wake count runs. At its end the logic returns to DONE with
+cal_done high, or starts a recalibration if a request came during power-down or the wake, or if
+power-down had interrupted a recalibration. If no calibration has finished since reset, the
+whole power-up calibration runs instead, settle wait included, and a pending request is dropped.
+The edges from pd falling to cal_done are 3 + WAKE_CYCLES (33), plus the recalibration (up to
+77) or the power-up calibration (80).
+
+A request is the edge where cal_req is sampled high after being sampled low. In DONE that edge
+already takes cal_done low and parks the DAC at 23, and it counts as the first of four settle
+cycles. The step from the calibrated code (29 at tt) to 23 is six codes, far smaller than the
+jump from code 0 that shifted thr in the note on the coarse votes. A request during a search is
+ignored, and cal_req held high starts one recalibration only. cal_fault is updated with
+cal_done at the end of every search and is kept through power-down.
+
+rst_n low clears every register, the pending request included, and wins over pd and cal_req.
+After reset with pd high, the search runs for the two edges that pd takes through the
+synchroniser (code 23 on the DAC) and then sleeps until pd falls. We note one limit: with the
+clock stopped the logic cannot see pd. If reset is released in such a power-down and the clock
+only returns when pd falls, the plain power-up calibration runs without the wake count, and its
+30-cycle settle has to cover the wake. That holds while WAKE_CYCLES is 30. With a longer wake
+the host must give three clock edges with pd high after reset.
+
+Recalibration votes among dark pulses
+-------------------------------------
+
+A recalibration runs with the sensor biased, so dark pulses (about 50 ns, 1e6/s) reach the
+comparator. A pulse can turn a vote into a hit, never into a miss. Each recalibration bit
+therefore takes up to three votes, each re-parked 8 codes under the trial, and reads hit only
+if all three read hit. The first miss decides the bit. Bits whose clean answer is a hit can't go
+wrong, and a single pulse never decides a bit. A bit costs 4 cycles when its first vote misses
+and 12 when it hits, so a recalibration takes 29 to 77 edges from the request edge to
+cal_done, at most 7.8 us from cal_req rising at 10 MHz (limit 10 us).
+
+How long a vote is exposed depends on where the trial code sits against the trip:
+
+- Inside the hysteresis band (3 codes under the trip), a pulse that is on at any time between the
+  trial step and the sampling edge latches a hit that lasts until the code is parked again. The
+  window is the 100 ns from the trial edge to the sampling edge plus a 50 ns pulse already under
+  way, 150 ns at most. In the bench's comparator model the trial reaches the comparator 90 ns
+  after its edge, which leaves 60 ns.
+- Under the band, but within one photoelectron (18 codes) of the trip, the pulse must be on at
+  the sampling instant, a 50 ns window.
+- Further down, a pulse can't reach the trip. The park code (8 under the trial) lies under the
+  band whenever the trial is a miss, so a latch from the park code is always released.
+
+A vote is spoiled with p = 1 - exp(-rate x window), and a miss bit goes wrong with p^3. The
+expected count per recalibration is summed over the bits whose clean answer is a miss, averaged
+over trips 9 to 62. These average 1.76 bits in the band and 1.20 under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 1e6/s
+     - Per vote
+     - Per bit
+     - Per recalibration
+   * - In the band, 150 ns (bound)
+     - 13.9 %
+     - 2.7e-3
+     - 4.9e-3
+   * - In the band, 60 ns (bench model)
+     - 5.8 %
+     - 2.0e-4
+     - 4.9e-4
+   * - Under the band, 50 ns
+     - 4.9 %
+     - 1.2e-4
+     - (in both rows above)
+
+The per-recalibration column adds both kinds of bit. For comparison, the power-up rule (one vote
+on bits 5 to 3, a majority of three below) would give 18 % (bound) and 8.9 % (model) wrong
+recalibrations. A wrong bit leaves the result on the trial code that was misread, so the code
+ends low, by 1 to 3 codes from a bit in the band and by 4 to 18 codes from a bit under it. A low
+code means a higher threshold, never a threshold inside the noise.
+
+The logic bench checks these numbers with a seeded Monte Carlo of recalibrations against its
+comparator model, with Poisson dark pulses of 50 ns (seed 11, trips drawn from 9 to 62). It
+prints its figures and fails on none of them. The first row comes from ``bash tests/logic/run``
+and the others from ``vvp -n build/logic/medlar_cal_tb.vvp +dark_gap_ns=N +recals=M`` on the
+same build, all on commit e7c343b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate, runs
+     - Votes spoiled in the band
+     - Votes spoiled under it
+     - Recalibrations on another code
+   * - 1e6/s, 1000
+     - 106 of 1884 (5.6 %)
+     - 72 of 1284 (5.6 %)
+     - 0 (0.49 expected)
+   * - 4e6/s, 4000
+     - 1936 of 8930 (21.7 %, 21.3 expected)
+     - 1120 of 6097 (18.4 %, 18.1 expected)
+     - 90 (97.9 expected), 64 of them 1 to 3 codes low
+   * - 1e7/s, 1000
+     - 1204 of 2734 (44.0 %)
+     - 921 of 2375 (38.8 %)
+     - 201 (237 from the first-order sum)
+
+At 1e6/s the 1000 runs are too few to show a wrong code, so the higher rates check the cube law
+with the same windows. No vote further down was spoiled in any run.
+
+Mode pins for the datasheet
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - pd
+     - in
+     - CMOS, asynchronous
+     - high powers the channel down. cal_done falls at once and the code is kept. clk may stop
+       from 5 cycles after pd rises until pd falls. cal_done returns 33 cycles after pd falls,
+       later if a recalibration is pending or none has finished yet. A search that pd
+       interrupts runs again after the wake
+   * - cal_req
+     - in
+     - CMOS, synchronous to clk
+     - a rising edge while cal_done is high starts a recalibration. cal_done falls on the next
+       clock edge and rises again within 7.8 us at 10 MHz, with a new code and cal_fault. A
+       request during power-down or the wake runs after the wake, and one during a search is
+       ignored
+
+Checks of the modes
+-------------------
+
+- ``bash tests/logic/run`` on commit e7c343b: 501 cases, 0 failures, 0 unknown outputs. Every
+  case from before is kept. A reference model of the modes replays the planned search codes and
+  is compared with code, cal_done and cal_fault at every edge and at every change of pd and
+  rst_n. It covers every order of a pd change, a request and a reset pulse, the first landing in
+  each of the five modes, with gaps of 2, 9 and 35 cycles, with the clock running and stopped in
+  power-down (180 cases). Further cases time every recalibration (trips 0 to 64), power-down
+  with and without a pending request, pd during both searches, requests on the edges around the
+  end of the wake, cal_req held high, requests during searches, and dark pulses on a sampling
+  edge, inside a vote window in the band and over a park code alone.
+- Mutations of the RTL tried by hand showed that the first version of the bench missed four
+  faults: a recalibration dropped rather than kept pending when pd interrupted it, a level
+  rather than an edge on cal_req, a request lost on the last edge of the wake, and a stale
+  request left pending after a power-up search. The cases for pd during a search, cal_req held
+  high and the end of the wake were added, and every case now ends with one more power-down
+  that must wake straight to cal_done. All four mutations then failed the bench.
+- The planted fault ``tests/faults/unclamped_code.patch`` still applies (offset 72 lines) and
+  gives 2334 failures in a copy.
+- ``make -C rtl lint`` (Verilator -Wall) is clean.
+- ``bash flow/run`` on commit e7c343b: setup slack 4.302 ns, hold slack 0.159 ns, 0 route
+  violations, 110 s. The worst setup path is pd to cal_done, and the register paths keep
+  92 ns of slack.
+- ``make rtl`` then ``signoff sim signoff/medlar.toml startup --corner tt`` (drawn blocks as
+  extracted, the rest as schematics): cal_us 7.9046 and code 29, as before.
+
+Dark pulses latched at code 0 in the Monte Carlo
+------------------------------------------------
+
+- Seen in the first Monte Carlo run (trips drawn from 0 to 63): 19 % of the votes in the band
+  read hit, against 5.8 % expected.
+- Cause: for trips of 3 and under, the park code is clamped at 0, which lies inside the band, so a
+  latched hit is never released and every later vote reads hit. Such trips raise cal_fault and
+  give code 0 whatever the votes say.
+- Fix: the Monte Carlo draws trips from 9 to 62, where cal_fault stays low. The band then read
+  5.6 %.
