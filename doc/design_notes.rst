@@ -1398,13 +1398,15 @@ The per-recalibration column adds both kinds of bit. For comparison, the power-u
 on bits 5 to 3, a majority of three below) would give 18 % (bound) and 8.9 % (model) wrong
 recalibrations. A wrong bit leaves the result on the trial code that was misread, so the code
 ends low, by 1 to 3 codes from a bit in the band and by 4 to 18 codes from a bit under it. A low
-code means a higher threshold, never a threshold inside the noise.
+code puts the threshold further above the baseline, so a wrong recalibration never moves it
+towards the noise.
 
 The logic bench checks these numbers with a seeded Monte Carlo of recalibrations against its
 comparator model, with Poisson dark pulses of 50 ns (seed 11, trips drawn from 9 to 62). It
 prints its figures and fails on none of them. The first row comes from ``bash tests/logic/run``
-and the others from ``vvp -n build/logic/medlar_cal_tb.vvp +dark_gap_ns=N +recals=M`` on the
-same build, all on commit e7c343b:
+and the others from the same build with ``vvp -n build/logic/medlar_cal_tb.vvp`` and the mean
+gap and run count as plusargs (``+dark_gap_ns=250 +recals=4000`` and ``+dark_gap_ns=100``), all
+on commit e7c343b:
 
 .. list-table::
    :header-rows: 1
