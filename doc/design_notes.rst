@@ -45,7 +45,7 @@ Regulating amplifier could not hold the anode at ss_cold
 
 - Seen in ``benches/blocks/rcg_dc.sp`` at ss_cold with the planned nfet common-source amplifier:
   M1 went into triode, the amplifier's current fell to 3.7 uA and the loop was dead.
-- Cause: the pfet |Vt| of about 1.1 V at ss_cold puts the shaper's diode, and so M1's drain, at
+- Cause: the pfet threshold magnitude of about 1.1 V at ss_cold puts the shaper's diode, and so M1's drain, at
   0.46 to 0.55 V, while a common-source amplifier holds the anode at its own Vgs of about 0.49 V.
 - Fix: a pfet-pair amplifier at 200 uA compares the anode with a filtered 0.3 V reference, so
   the anode sits near 0.3 V and M1 keeps 0.16 V of Vds margin at ss_cold. It costs about
