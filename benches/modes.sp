@@ -30,7 +30,7 @@ set num_threads=1
 save v(hit) v(trip) v(cal_done) v(cal_req) v(anode) v(xchannel.shaped) v(xchannel.thr) i(Vchannel)
 + v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 stop when v(trip) > 1.2
-tran 0.1n 91.8u 0 10n
+tran 0.1n 91.8u 0 20n
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1
 let cal_done_us = t_cal_done*1e6
