@@ -7,18 +7,24 @@
 .include ../cells/medlar_dac.spice
 .include ../cells/medlar_decap.spice
 
-xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink medlar_bias
+xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink pd_core pd_b nbias vdd_up anode gate medlar_bias
 xrcg vdd vss anode drain_rcg gate gate i_tail i_amp medlar_rcg
 Vm1 drain drain_rcg 0
-xshaper vdd vss drain shaped replica i_sink medlar_shaper
-xcomp vdd vss shaped thr comp_out i_comp medlar_comp
-xdac vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr medlar_dac
+xshaper vdd vss drain shaped replica i_sink vdd_up medlar_shaper
+xcomp vdd vss shaped thr comp_out i_comp pd_b medlar_comp
+xdac vdd vss i_dac i_dac_sink replica nbias d0 d1 d2 d3 d4 d5 thr vdd_up medlar_dac
 Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
 xdecap vdd vss medlar_decap
 xhit_n comp_out vss vss vdd vdd hit_n sky130_fd_sc_hd__inv_1
 xhit_pin hit_n vss vss vdd vdd hit sky130_fd_sc_hd__inv_4
 Chit hit vss 2p
+
+* POWER-DOWN
+* Held low. A bench that powers the blocks down alters the pwl of Vpd.
+Vpd pd 0 pwl(0 0 1 0)
+xpd_in pd vss vss vdd vdd pd_core sky130_fd_sc_hd__buf_2
+xpd_b pd_core vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_2
 
 xcode0 c0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 xcode1 c1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2

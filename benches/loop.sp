@@ -33,9 +33,11 @@ Itest 0 anode dc 0 ac {itest}
 
 * CHANNEL
 * The comparator and the DAC are left out, with resistors in place of their bias inputs.
-xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink medlar_bias
+xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink pd pd_b nbias vdd_up anode gate medlar_bias
 xrcg vdd vss anode drain amp gate i_tail i_amp medlar_rcg
-xsh vdd vss drain shaped replica i_sink medlar_shaper
+xsh vdd vss drain shaped replica i_sink vdd_up medlar_shaper
+Vpd pd 0 0
+Vpd_b pd_b 0 {vdd}
 Rcomp i_comp vss 60k
 Rdac i_dac vss 200k
 

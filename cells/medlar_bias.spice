@@ -1,12 +1,12 @@
-.subckt medlar_bias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink
+.subckt medlar_bias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink pd pd_b nbias vdd_up anode gate
 
 * NFET MIRROR
 * Units of W = 16, L = 8 carry 10 uA each. The long channels hold the 1/f noise down, since
 * i_tail is multiplied by 22.5 in the input stage and reaches the shaper unfiltered below 1 MHz.
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 20 uA from the bench
-XMleg pbias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 20 uA into the pfet reference
-XMamp i_amp ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 uA sunk
-XMdac_sink i_dac_sink ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA out of the bottom of the DAC string
+XMleg pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 20 uA into the pfet reference
+XMamp i_amp nbias vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 uA sunk
+XMdac_sink i_dac_sink nbias vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA out of the bottom of the DAC string
 
 * PFET REFERENCE
 * The diode is taken at the cascode drain, so the reference device sits at the same low Vsd as
@@ -18,7 +18,7 @@ XMpref_cas pbias pcas pref_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=8 ad
 * A pfet Vtp of up to 1.2 V at ss_cold leaves no room for an nfet sink under pcas, which can sit
 * at 0.13 V. A resistor to vss sets the diode current instead, and pcas still follows vdd.
 XMcas_bias pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long and narrow, a cascode Vsg plus about 0.3 V
-XRcas pcas vss vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kOhm, 2 to 4 uA
+XRcas pcas cas_foot vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kOhm, 2 to 4 uA
 
 * PFET OUTPUTS
 XMtail tail_source pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 20 uA
@@ -33,9 +33,29 @@ XMsink_cas i_sink pcas sink_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=4 a
 * near 0.85% for the whole chain. Larger pfet units would slow pbias past the 1 us budget.
 XMdac i_dac pbias vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 5 uA
 
+* POWER-DOWN
+* The reference diode stays on the pin, and the other mirror gates take the line behind a
+* transmission gate, which only charges the line's 15 pF.
+XSline_n ibias pd_b nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSline_p ibias pd nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSline_off nbias pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSpbias_off pbias pd_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XScas cas_foot pd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.3 kOhm under XRcas
+* The header is 0.35 um long because a 0.15 um device of the same width leaked 1.4 uA at ff_hot.
+XSheader vdd_up pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; under 0.2 kOhm, 14 uA into the pull-ups
+XSgate gate pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; M1 off against the held anode
+
+* ANODE HOLD
+* The reference current keeps flowing from the host in power-down. It leaves the pin through
+* XRhold, and the anode joins it there, so the sensor keeps its bias within a few tens of mV.
+XShold_pin ibias pd hold vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XShold_anode anode pd hold vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRhold hold vss vss sky130_fd_pr__res_high_po w=0.35 l=10.8 ; 0.23 V at 20 uA, and 0.26 V at ss_hot
+
 * WIRING
 Cwire_ibias ibias vss 10f
 Cwire_pbias pbias vss 20f
 Cwire_pcas pcas vss 10f
+Cwire_nbias nbias vss 30f
 
 .ends medlar_bias

@@ -9,11 +9,12 @@
 .subckt medlar_channel vdd vss anode ibias clk rst_n pd cal_req hit cal_done cal_fault
 
 * ANALOG PATH
-xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink medlar_bias
+xbias vdd vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink pd_core pd_b nbias vdd_up anode gate medlar_bias
 xrcg vdd vss anode drain gate gate i_tail i_amp medlar_rcg
-xshaper vdd vss drain shaped replica i_sink medlar_shaper
-xcomp vdd vss shaped thr comp_out i_comp medlar_comp
-xdac vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr medlar_dac
+xshaper vdd vss drain shaped replica i_sink vdd_up medlar_shaper
+xcomp vdd vss shaped thr comp_out i_comp pd_b medlar_comp
+xdac vdd vss i_dac i_dac_sink replica nbias d0 d1 d2 d3 d4 d5 thr vdd_up medlar_dac
+xpd_b pd_core vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_2
 Cwire_shaped shaped vss 20f
 Cwire_drain drain vss 30f
 

@@ -1,4 +1,4 @@
-.subckt medlar_comp vdd vss in thr out i_comp
+.subckt medlar_comp vdd vss in thr out i_comp pd_b
 
 * BIAS
 * The nfet mirrors use 0.5 um fingers at 1 uA each, so their ratios are finger counts.
@@ -38,6 +38,9 @@ XMout1p out gb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 XMout1n out gb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMout2p outb out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only drives one switch
 XMout2n outb out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* POWER-DOWN
+XMpd_gb gb pd_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; out low while the bias is off
 
 * WIRING
 Cwire_thr thr vss 2f

@@ -1,4 +1,4 @@
-.subckt medlar_dac vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr
+.subckt medlar_dac vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr vdd_up
 
 * STRING SCALING
 * A w=2.85 res_high_po is 115 ohm of head plus 114 ohm per um of (l + 0.247) at tt.
@@ -98,7 +98,7 @@ XCcenter vss center vss vss sky130_fd_pr__nfet_01v8 L=4 W=120 nf=4 ad=17.4 as=26
 * with the copy the centre follows vdd by about 6 mV too much over 1.62 to 1.98 V. A current
 * of (vdd - Vgs) / 800 kOhm taken from the centre removes it. The centre impedance and the
 * resistor are both res_high_po, so the correction holds over the resistor corners.
-XRdown_1 vdd down_1 vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 800 kOhm as ten units
+XRdown_1 vdd_up down_1 vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 800 kOhm as ten units
 XRdown_2 down_1 down_2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XRdown_3 down_2 down_3 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XRdown_4 down_3 down_4 vss sky130_fd_pr__res_high_po w=0.35 l=80

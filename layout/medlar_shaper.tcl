@@ -137,7 +137,7 @@ proc ring {cx cy gw gh diff contact} {
 
 # TRUNKS AND BANDS
 # Metal3 trunks run up the left edge, one a net. Metal2 tracks run left to them.
-set trunk_nets {vss vdd rt shaped ref replica refdiode i_sink sinkgate refgate sinkdiode sinksource refsource}
+set trunk_nets {vss vdd rt shaped ref replica refdiode i_sink sinkgate refgate sinkdiode sinksource refsource vdd_up}
 set trunk_pitch 2.0
 foreach net $trunk_nets {
     set trunk_x($net) [expr {1.5 + $trunk_pitch * [lsearch $trunk_nets $net]}]
@@ -319,7 +319,7 @@ place $mim $mim_x $mim_y
 lassign [res_array filter [repeat 14 71.99] [grid $grid_b [expr {$mim_x + 11.7 + 3.2}]] $row_b] filter_x1 filter_y1 filter_x2 filter_y2
 
 set row_b_top [expr {max($sink_y2, $r1_y2)}]
-set row_a [band band1 [expr {$row_b_top + 1.5}] {refsource sinksource sinkdiode shaped sinkgate refgate vss ref replica vdd}]
+set row_a [band band1 [expr {$row_b_top + 1.5}] {refsource sinksource sinkdiode shaped sinkgate refgate vss ref replica vdd_up}]
 set row_a [expr {$row_a + 0.5}]
 
 # ROW B WIRING
@@ -397,13 +397,13 @@ for {set k 2} {$k <= 14} {incr k 2} { lappend replica_up $k }
 for {set k 22} {$k <= 34} {incr k 2} { lappend replica_up $k }
 for {set k 21} {$k <= 35} {incr k 2} { lappend up $k }
 set row_n [band band2 [expr {$rt_y2 + 1.5}] {vss rt sinksource refsource sinkdiode}]
-pad rt 1 bottom band1 vdd
+pad rt 1 bottom band1 vdd_up
 pad rt 35 [chain rt $up bottom [repeat 15 0]] band1 ref
 # The jump of XRreplica_up across the middle lands on the top side, over the middle links,
 # so it takes a third level.
 set levels [repeat 13 1]
 lset levels 6 2
-pad rt 2 bottom band1 vdd
+pad rt 2 bottom band1 vdd_up
 pad rt 34 [chain rt $replica_up bottom $levels] band1 replica
 pad rt 17 bottom band1 ref
 link rt 17 19 top 0
@@ -617,7 +617,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 set index 1
-foreach name {vdd vss drain shaped replica i_sink} {
+foreach name {vdd vss drain shaped replica i_sink vdd_up} {
     if {$name eq "drain"} {
         set y [expr {$y_p + [lindex $row_track(drain) 0]}]
         set x [expr {[lindex $p_xs 1] - 0.5}]

@@ -27,7 +27,7 @@ Cdac thr vss 50f
 Vramp in_ramp 0 PWL(0 {vcm+ramp+rest} 40u {vcm-ramp+rest} 80u {vcm+ramp+rest})
 Vstep in in_ramp PWL(0 0 1u 0 1.001u {down} 3u {down} 3.001u {up})
 
-Xdut vdd vss in thr out i_comp medlar_comp
+Xdut vdd vss in thr out i_comp vdd medlar_comp
 Xload out vss vss vdd vdd hit_n sky130_fd_sc_hd__inv_1 ; pins A VGND VNB VPB VPWR Y
 
 .option noinit

@@ -35,7 +35,7 @@ Xb4 c4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
 Xb5 c5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-XDAC vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr medlar_dac
+XDAC vdd vss i_dac i_dac_sink replica ibias d0 d1 d2 d3 d4 d5 thr vdd medlar_dac
 * Fills thr up to its 50 fF budget on top of the cell's own wire load and switches.
 Cload_thr thr vss 25f
 

@@ -28,7 +28,9 @@ XMload load load vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.5 W=2400 nf=96 ad
 Vdrain load drain 0
 
 * BLOCKS
-xbias vdd_bias vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink medlar_bias
+xbias vdd_bias vss ibias i_tail i_amp i_comp i_sink i_dac i_dac_sink pd pd_b nbias vdd_up anode gate medlar_bias
+Vpd pd 0 0
+Vpd_b pd_b 0 {vdd}
 xrcg vdd_rcg vss anode drain gate gate i_tail i_amp medlar_rcg
 Rcomp i_comp vss 60k
 Rsink i_sink vss 60k

@@ -19,7 +19,7 @@ Im1 drain vss DC 450u AC 1
 Ipe vss drain EXP(0 {npe*22.7u} 20n 0.45n 20n 62n)
 Ipe2 vss drain EXP(0 {nsecond*22.7u} {20n+tsecond} 0.45n {20n+tsecond} 62n)
 
-Xdut vdd vss drain shaped replica i_sink medlar_shaper
+Xdut vdd vss drain shaped replica i_sink vdd medlar_shaper
 Cload shaped vss 20f ; comparator input
 
 .option noinit
