@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the photon schedules of the pair, count, linearity and modes benches (benches/*_events.spice and .csv)."""
+"""Writes the photon schedules of the pair, count, linearity, pdown and modes benches (benches/*_events.spice and .csv)."""
 
 import argparse
 import pathlib
@@ -14,6 +14,11 @@ GAP_NS = (150.0, 400.0)
 FLASH_NS = 0.2
 CLOCK_EDGE_NS = 50.0  # the bench clock has an edge every 50 ns
 PEAK_NS = 15.0  # photon to shaped peak, roughly
+PDOWN_FROM_NS = 6000.0  # pd rises in the pdown bench
+PDOWN_LENGTH_NS = 100000.0
+DARK_RATE_PER_NS = 1e-3  # 1 million dark counts a second over the array
+PDOWN_FLASH_NS = 90000.0
+PDOWN_FLASH_CELLS = 10
 
 
 def count_schedule():
@@ -44,6 +49,16 @@ def linearity_schedule():
     return [(300.0 + 600.0 * index, index + 1) for index in range(15)]
 
 
+def pdown_schedule():
+    """Dark counts of one cell each at 1e6/s over the power-down window, and a 10-cell flash late in it."""
+    rng = np.random.default_rng(SEED)
+    gaps = rng.exponential(1.0 / DARK_RATE_PER_NS, size=int(3 * PDOWN_LENGTH_NS * DARK_RATE_PER_NS))
+    times = PDOWN_FROM_NS + np.cumsum(gaps).round(1)
+    events = [(time, 1) for time in times[times < PDOWN_FROM_NS + PDOWN_LENGTH_NS].tolist()]
+    events.append((PDOWN_FLASH_NS, PDOWN_FLASH_CELLS))
+    return sorted(events)
+
+
 # MODES BENCH
 # Every time of the modes bench in ns. The deck reads them from the .param line of modes_events.spice.
 MODES_SEED = 13
@@ -55,7 +70,6 @@ WAKE_EVENTS_NS = PD_FALL_NS + 5000.0
 REQUEST_NS = 76025.0  # cal_req rises 25 ns after a rising clock edge
 DARK_LEAD_NS = 1000.0
 RECAL_LIMIT_NS = 10000.0
-DARK_RATE_PER_NS = 1e-3  # 1 million a second over the array
 A1_NS = (13200.0, 87700.0)  # before power-down, and for the residual after the recalibration
 
 
@@ -121,7 +135,8 @@ def table(events):
 
 
 def generated():
-    for name, events in (("count", count_schedule()), ("pair", pair_schedule()), ("linearity", linearity_schedule())):
+    for name, events in (("count", count_schedule()), ("pair", pair_schedule()), ("linearity", linearity_schedule()),
+                         ("pdown", pdown_schedule())):
         yield f"{name}_events.spice", spice(name, events)
         yield f"{name}_events.csv", table(events)
     yield "modes_events.spice", modes_spice()
@@ -142,6 +157,7 @@ def main():
             path.write_text(text)
     if stale:
         raise SystemExit(f"stale generated files: {', '.join(stale)}")
+
 
 if __name__ == "__main__":
     main()
