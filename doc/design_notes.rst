@@ -1493,3 +1493,164 @@ Dark pulses latched at code 0 in the Monte Carlo
   give code 0 whatever the votes say.
 - Fix: the Monte Carlo draws trips from 9 to 62, where cal_fault stays low. The band then read
   5.6 %.
+
+Modes bench
+-----------
+
+The modes bench (``benches/modes.sp``, post script ``benches/modes.py``) takes the channel through
+power-down, wake and a recalibration in one run per corner, beside the 32 switching inverters of
+the count bench. Its times come from ``benches/events.py`` through the ``.param`` line of the
+generated ``benches/modes_events.spice``, and its host pins from ``benches/host_modes.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (us)
+     - Step
+   * - 0 to 8.9
+     - power-up calibration, sensor bias ramp from 9.5 us
+   * - 12.1 to 13.5
+     - active power over ten clock periods, level of shaped minus thr, A1 from a 1-photoelectron event at 13.2 us
+   * - 14.03 to 64.03
+     - pd high, clock stopped after its rising edge at 14.5 us and restarted at 63.9 us
+   * - 48.03 to 62.03
+     - power-down current
+   * - 64.03 to 69.03
+     - wake
+   * - 69.03 to 73.5
+     - 16 events of 1 to 3 photoelectrons for wake_count
+   * - 75.03 to 86.03
+     - dark pulses of one cell at 1e6/s (seeded, 8 pulses), cal_req rising at 76.025 us
+   * - 87.7 to the trip
+     - A1 event, then the calres slow input ramp for recal_residual
+
+We measure the channel's own supply current through a 0 V source at its vdd pin, so the logic
+load beside it is left out, as in the power bench. The wake is judged on the mean of shaped minus
+thr over one clock period, centred on each point, against the same mean over six periods before
+power-down. The clock-edge spikes on the raw level reach about 1 mV, close to the band of 0.05 A1
+(1.4 mV at tt), and would otherwise decide the figure. A code that differs anywhere from pd rising
+to the first event leaves no wake figure. The hit edges for wake_count are matched from pd rising
+until the dark pulses start, so a hit at power-down entry or at the wake counts as stray. The
+residual follows calres without its noise, so the noise void rule does not apply here.
+duty_power takes the active power for the wake and the 200 us measurement, and the power-down
+current for the rest of each 10 ms.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/medlar.toml modes --corner CORNER`` on commit 3ea6024 (helper A's
+power-down and helper B's modes merged), with the input stage, the shaper and the decoupling
+block extracted and the other blocks as schematics, one corner a run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - wake_us (max 5)
+     - 2.55
+     - 2.72
+     - 2.74
+     - 2.27
+     - 2.41
+   * - pulses, unmatched
+     - 16, 0
+     - 16, 0
+     - 16, 0
+     - 16, 0
+     - 16, 0
+   * - recal_us (max 10)
+     - 5.78
+     - 5.78
+     - 5.38
+     - 5.78
+     - 5.38
+   * - residual_pct (max 10)
+     - 3.90
+     - 5.05
+     - 5.72
+     - 4.01
+     - 4.01
+   * - duty_power_uw
+     - 48.5
+     - 42.0
+     - 43.1
+     - 54.1
+     - 56.1
+   * - active_mw
+     - 2.384
+     - 2.062
+     - 2.116
+     - 2.664
+     - 2.722
+   * - pd_current_ua (pd_early_ua)
+     - 0.135 (0.221)
+     - 0.114 (0.189)
+     - 0.159 (0.259)
+     - 0.122 (0.199)
+     - 0.503 (0.604)
+   * - A1 before power-down (mV)
+     - 27.6
+     - 28.5
+     - 29.5
+     - 24.6
+     - 26.0
+   * - code at power-up, after recalibration
+     - 29, 29
+     - 29, 29
+     - 28, 28
+     - 29, 29
+     - 28, 28
+   * - CPU seconds
+     - 373
+     - 363
+     - 415
+     - 458
+     - 462
+
+Every row is met at every corner, and the recalibration among the dark pulses returned the
+power-up code at every corner. The CPU times are from runs made two or three at a time beside
+other runs on the 8-core machine.
+
+Maximum step of the modes bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice keeps one maximum step for a run, and the logic's co-simulation can't run a second
+transient in the same session, so the step can't change between segments. Where the clock
+runs, its edges and the truncation error keep the steps near 0.8 ns on average, and the runs at
+2, 10 and 20 ns took the same number of points there within 13 %. Only the 50 us of power-down with the clock
+stopped follow the maximum step (24,654 points at 2 ns, 2,471 at 20 ns), so the bench uses 20 ns.
+
+- Comparison at tt on commit 3ea6024 (``signoff sim signoff/medlar.toml modes --corner tt``, the
+  deck's maximum step set to 2 ns in a scratch clone): wake_us 2.552 against 2.5505, 16 pulses
+  and 0 unmatched in both, recal_us 5.7792 against 5.7792, residual_pct 3.91 against 3.90,
+  duty_power_uw 48.523 against 48.523, pd_current_ua 0.1345 in both. CPU time 426 s against 373 s.
+- First try at the step: breakpoints every nanosecond through each A1 event (two pulse sources
+  in series) with the 20 ns step, because A1 read 27.79 mV at 2 ns and 27.51 mV at 10 ns on
+  commit 4e501fe. A1 did not move (27.588 mV with and without them), and the time points near the
+  peak were already under 1 ns apart. The spread is in the sampled minimum of a pulse that
+  carries the clock-edge ripple, and it moved the residual by 0.23 % of A1 at most. The extra
+  sources were removed.
+
+Modes bench before the modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen on commit 2bb727b, before the logic and the circuit had their modes: the deck echoed
+  ``recal_us = failed`` ("no recalibration after the request"), and signoff voided every row of
+  the run, as it must. The rest read 16 pulses, 0 unmatched, wake_us 0 and a residual of 3.77 %
+  at tt, with 1324 uA in "power-down".
+- With the logic's modes alone (commit adb71f1), tt gave recal_us 5.78 and a residual of 3.47 %.
+
+Power-down current still falling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen at tt on the first run with the analog power-down: the supply current averaged 0.221 uA
+  from 20 to 34 us after pd rose and 0.135 uA from 34 to 48 us, so it was still falling. The
+  bench first gave the mean of the two spans.
+- Fix: pd_current_ua is the later span alone, and pd_early_ua is printed beside it to show the
+  drift. The figure is then an upper bound of the settled current, and it enters only
+  duty_power, where 1 uA is worth 1.8 uW against about 48 uW of the 2 % active share.
