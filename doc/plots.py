@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import importlib.util
 import json
 import pathlib
 import sys
@@ -280,8 +281,48 @@ def count(runs):
     save(figure, "count_tt.png")
 
 
+def modes(runs):
+    traces = table(runs.file("modes", "tt", "modes_plot.csv"))
+    schedule = bench_schedule()
+    time = traces["time_us"]
+    spans = [(schedule.PD_RISE_NS * 1e-3, schedule.PD_FALL_NS * 1e-3, "power-down", "0.85")]
+
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 6.2), gridspec_kw={"height_ratios": [1.2, 2, 1.2, 0.8]})
+    anode, levels, code, hit = axes
+    anode.plot(time, traces["anode"], color="black", linewidth=0.7)
+    anode.set_ylabel("anode (V)")
+    levels.plot(time, traces["shaped"], label="shaped", linewidth=0.7)
+    levels.plot(time, traces["thr"], label="thr", linewidth=0.7)
+    levels.set_ylabel("V")
+    levels.legend(loc="lower left", fontsize=7)
+    code.plot(time, traces["code"], color="black", linewidth=0.8, label="code")
+    code.set_ylabel("code")
+    done = code.twinx()
+    done.plot(time, traces["cal_done"], color="tab:green", linewidth=0.7)
+    done.set_ylabel("cal_done (V)", color="tab:green")
+    hit.plot(time, traces["hit"], color="black", linewidth=0.7)
+    hit.set_ylabel("hit (V)")
+    hit.set_xlabel("time (us)")
+    for axis in axes:
+        for start, stop, _, shade in spans:
+            axis.axvspan(start, stop, color=shade, linewidth=0)
+        axis.axvline(schedule.REQUEST_NS * 1e-3, color="tab:red", linewidth=0.6, linestyle="--")
+    anode.set_title(f"{runs.describe('modes', ['tt'])}: power-up calibration, power-down (grey),\n"
+                    "wake, 16 events, and a recalibration among dark pulses from cal_req (red)", fontsize=9)
+    save(figure, "modes.png")
+
+
+def bench_schedule():
+    """The modes bench's times, from the generator of its schedule."""
+    spec = importlib.util.spec_from_file_location("events", HERE.parent / "benches" / "events.py")
+    events = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(events)
+    return events
+
+
 FIGURES = {"pulse_1pe": pulse, "linearity": linearity, "noise": noise, "spectrum": spectrum,
-           "count_rate": count_rate, "calibration": calibration, "threshold": threshold, "count_tt": count}
+           "count_rate": count_rate, "calibration": calibration, "threshold": threshold, "count_tt": count,
+           "modes": modes}
 
 
 def main():
