@@ -15,8 +15,8 @@ Cfault cal_fault vss 1p
 
 * HOST
 * Reset is held, so the code stays at 0. The analog state in power-down does not depend on it.
-* The clock stops after the current window at 40 us, which saves half of the run's time steps.
-Vclock clk_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n 400)
+* The clock stops after the current window at 20 us, which saves most of the run's time steps.
+Vclock clk_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n 200)
 Rclock clk_source clk 50
 Vreset rst_n 0 0
 Vpd pd_source 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
@@ -31,10 +31,10 @@ set num_threads=1
 save i(Vsupply) v(anode)
 tran 0.1n $&window_end 0 $&max_step
 meas tran active_current avg i(Vsupply) from=5u to=6u
-meas tran supply_current avg i(Vsupply) from=20u to=40u
-meas tran stopped_current avg i(Vsupply) from=50u to=85u
+meas tran supply_current avg i(Vsupply) from=10u to=20u
+meas tran stopped_current avg i(Vsupply) from=30u to=85u
 meas tran anode_active avg v(anode) from=5u to=6u
-meas tran anode_held avg v(anode) from=20u to=40u
+meas tran anode_held avg v(anode) from=30u to=85u
 meas tran anode_peak max v(anode) from=$&entry to=$&window_end
 let active_ua = -active_current*1e6
 let pd_current_ua = -supply_current*1e6
