@@ -44,6 +44,12 @@ XScas cas_foot pd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1
 * The header is 0.35 um long because a 0.15 um device of the same width leaked 1.4 uA at ff_hot.
 XSheader vdd_up pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; under 0.2 kOhm, 14 uA into the pull-ups
 XSgate gate pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; M1 off against the held anode
+* The outputs into diode loads are clamped too. Left to decay, each diode's gate charge leaks
+* away in subthreshold and its mirror multiplies that current, 20 times in the input stage's
+* amplifier, which kept 0.6 uA flowing 10 us after entry at tt.
+XSamp_off i_amp pd_b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XScomp_off i_comp pd vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSsink_off i_sink pd vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ANODE HOLD
 * The reference current keeps flowing from the host in power-down. It leaves the pin through
