@@ -1,5 +1,6 @@
 medlar-pulse wake bench: comparator input after power-down, against its level before, at a fixed code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../sipm.spice
 .include ../analog.spice
 .include ../fixture.spice
