@@ -1281,3 +1281,194 @@ Run time of CI with the threshold rows
   steps through the 1 ms ramp and stops its clock 130 cycles after reset, the benches save only
   the vectors that they measure, and every long transient stops at its trip. No corner, sample
   or noise source was removed.
+
+Power-down
+----------
+
+With pd high every analog block is switched off, the code stays in the logic, and the host's
+20 uA reference current holds the sensor near its bias. The switches sit in the bias tree, which
+owns the ibias pin, and are driven by pd_core and by pd_b from a kit inverter in the channel.
+
+- The reference diode stays on the pin. Every other mirror gate, and the DAC's baseline copy,
+  takes the line nbias behind a transmission gate. In power-down the line is pulled to vss,
+  pbias to vdd, the cascode bias resistor is cut, and the outputs into diode loads (i_amp,
+  i_comp, i_sink) are clamped.
+- A 0.35 um pfet header gives the rail vdd_up for the resistive pull-ups of the shaper's
+  reference and replica and for the DAC's supply pull-down. It is under 0.2 kOhm against the
+  118 kOhm of the shortest pull-up.
+- The pin current leaves through XRhold (res_high_po, 0.35 by 10.8 um), and a switch joins the
+  anode to it. A clamp holds M1's gate at vss, so M1 sees a negative Vgs against the held anode.
+- The comparator's gb is pulled to vdd, so out is low and no output gate floats.
+
+What draws current in power-down is the clock input's switching (0.15 to 0.32 uA at 10 MHz
+over the corners) and leakage, which is largest in the comparator's minimum-length output stage
+(95 nA at ff_hot, from an operating point of the blocks in power-down). The anode sits at the
+hold level plus the dark current's share, 0.05 to 0.065 V under its active level, and a
+10-photoelectron flash adds about 0.21 V, which decays with XRhold and the sensor capacitance
+(about 0.7 us).
+
+The pdown bench (``benches/pdown.sp``) powers the channel up with rst_n held low, raises the
+sensor bias from 2 to 4 us, sets pd at 6 us and keeps it for 100 us, with seeded dark counts at
+1e6/s and a flash at 90 us. pd_current is the mean supply current from 10 to 20 us with the clock
+running. The clock then stops to save time steps, and the static current is printed from 30 to
+85 us. A maximum step of 5 ns in place of 20 ns gave 0.18402 against 0.18446 uA and the same
+anode maximum, so the bench uses 20 ns.
+
+Runs of ``signoff sim signoff/medlar.toml pdown --corner C`` on commit b583711, drawn blocks
+extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd_current (uA)
+     - Clock stopped (uA)
+     - pd_anode (V)
+     - Anode held (V)
+     - Anode active (V)
+   * - tt
+     - 0.184
+     - 0.011
+     - 0.459
+     - 0.250
+     - 0.308
+   * - ss_cold
+     - 0.157
+     - 0.009
+     - 0.483
+     - 0.270
+     - 0.320
+   * - ss_hot
+     - 0.175
+     - 0.013
+     - 0.496
+     - 0.284
+     - 0.344
+   * - ff_cold
+     - 0.234
+     - 0.010
+     - 0.421
+     - 0.217
+     - 0.274
+   * - ff_hot
+     - 0.431
+     - 0.111
+     - 0.433
+     - 0.228
+     - 0.293
+
+The wake testbench (``benches/blocks/wake_tb.sp``) runs the blocks through
+``benches/analog.spice`` at code 35. It takes A1 from a photoelectron before power-down, holds pd
+for 20 us and gives the time from pd falling until shaped minus thr stays within 0.05 A1 of its
+level before power-down. It was run with ``signoff sim`` at each corner through a scratch
+configuration that lists the deck and the drawn blocks' extracted netlists (commit 92c4b3b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake (us)
+     - A1 (mV)
+   * - tt
+     - 2.66
+     - 27.6
+   * - ss_cold
+     - 2.86
+     - 28.3
+   * - ss_hot
+     - 2.83
+     - 29.3
+   * - ff_cold
+     - 2.40
+     - 25.0
+   * - ff_hot
+     - 2.49
+     - 26.2
+
+With pd held for 100 us (``--at tdown=100u``) the wake was 2.83 us at ss_hot and 2.49 us at
+ff_hot, as after 20 us, because the clamps leave every bias node at a fixed level early in
+power-down. The logic's blanking after the wake must cover 2.9 us, so 29 cycles of the 10 MHz
+clock or more.
+
+Active mode at tt against main (2bb727b), both from ``signoff sim signoff/medlar.toml BENCH
+--corner tt`` with the drawn blocks extracted, this branch on commit 92c4b3b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - main
+     - Power-down branch
+   * - pulse
+     - one_pe_snr, snr_thr
+     - 61.260, 56.765
+     - 61.117, 56.723
+   * - power
+     - power_mw
+     - 2.3835
+     - 2.3835
+   * - startup
+     - cal_us, code
+     - 7.9046, 29
+     - 7.9048, 29
+   * - dac
+     - step_over_a1, settle_ns
+     - 0.05753, 13.50
+     - 0.05753, 14.79
+   * - threshold
+     - supply_residual_pct, temperature_residual_pct
+     - 5.551, 5.853
+     - 5.731, 5.971
+   * - loop
+     - pm_pad5p, pm_low_current
+     - 71.839, 60.648
+     - 71.832, 60.640
+
+The output noise rose by 0.2% (0.45349 to 0.45447 mV), and the residuals moved by 0.12 to 0.18
+points of A1. The header's resistance in series with the pull-ups and the switches' leakage
+at the bias outputs are the likely causes, but we have not separated them.
+``signoff run signoff/medlar_shaper.toml`` on the redrawn shaper (commit 92c4b3b) ends SIGNOFF
+PASS, with one_pe_snr from 53.76 (ff_hot) to 65.66 (ss_cold) on the extracted block.
+
+Supply current in power-down at ff_hot
+--------------------------------------
+
+- Seen in the first pdown runs (``--schematic``, working tree before commit ecfac39, with the
+  current averaged from 20 to 40 us and the clock stopped at 40 us): 2.066 uA at ff_hot
+  against 2 uA, of which 1.62 uA stayed once the clock had stopped. ss_cold gave 0.309 uA, and
+  tt 0.200 uA from 50 to 85 us with the clock running throughout.
+- Cause: an operating point of the blocks in power-down at ff_hot showed 1.43 uA through the
+  vdd_up header, a pfet of W = 40 and L = 0.15 um that sees the full supply when off.
+- Fix: the header is L = 0.35 um and W = 80 um. At ff_hot it leaks 0.02 nA and is 0.15 kOhm
+  on (0.22 kOhm at ss_cold). On commit 86a0381 the pdown bench gave 0.671 uA at ff_hot with the
+  window from 20 to 40 us.
+
+Current tail after entry
+------------------------
+
+- Seen on commit 8977732 once the current window was moved to 10 to 20 us: 1.093 uA at tt,
+  0.969 uA at ss_cold and 1.028 uA at ff_cold, against 0.38 uA at tt from 20 to 40 us.
+- Cause: the current fell as 1/t after entry. Each diode-connected device whose feed had been
+  cut charged or drained its own gate in subthreshold, and its mirror multiplied that current.
+  XMamp_tail mirrors i_amp 20 times. Pulling M1's drain to vdd changed nothing (0.769 against
+  0.781 uA from 16 to 17 us, in the tt run's deck of commit 8977732 run by hand to 30 us).
+- Fix: i_amp is pulled to vdd and i_comp and i_sink to vss in power-down (commit a937769). The
+  same deck gave 0.184 uA from 10 to 20 us and 0.026 uA once the clock had stopped.
+
+Anode level for the flash
+-------------------------
+
+- Seen in the first pdown runs (``--schematic``, XRhold of l = 12 um): 0.513 V at ss_cold,
+  with the wake testbench holding 0.287 V at ss_hot, against an aim of 0.5 V.
+- Cause: the flash adds about 0.21 V, and the high resistor corners put the hold level near
+  0.30 V.
+- Fix: XRhold of l = 10.8 um. The worst corner is now ss_hot at 0.496 V, with the held level
+  0.05 to 0.065 V under the active anode at every corner.
+
+Planted fault
+-------------
+
+``tests/faults/no_anode_hold.patch`` leaves out the switch from the anode to XRhold. Applied to
+a copy of the clone on commit c8524d5, the pdown bench at tt gave pd_anode 1.715 V, so
+spec:pd_anode fails.
