@@ -1282,7 +1282,6 @@ Run time of CI with the threshold rows
   the vectors that they measure, and every long transient stops at its trip. No corner, sample
   or noise source was removed.
 
-<<<<<<< HEAD
 Power-down and recalibration
 ----------------------------
 
@@ -1290,47 +1289,10 @@ The logic keeps the power-up search of the earlier notes unchanged edge for edge
 cal_req low, cal_done rises 80 cycles after reset is released. Around it we added two modes, a
 power-down on pd and a recalibration on a rising edge of cal_req. The search registers, the vote
 logic and the code register are shared by both searches.
-=======
-Power-down
-----------
-
-With pd high every analog block is switched off, the code stays in the logic, and the host's
-20 uA reference current holds the sensor near its bias. The switches sit in the bias tree, which
-owns the ibias pin, and are driven by pd_core and by pd_b from a kit inverter in the channel.
-
-- The reference diode stays on the pin. Every other mirror gate, and the DAC's baseline copy,
-  takes the line nbias behind a transmission gate. In power-down the line is pulled to vss,
-  pbias to vdd, the cascode bias resistor is cut, and the outputs into diode loads (i_amp,
-  i_comp, i_sink) are clamped.
-- A 0.35 um pfet header gives the rail vdd_up for the resistive pull-ups of the shaper's
-  reference and replica and for the DAC's supply pull-down. It is under 0.2 kOhm against the
-  118 kOhm of the shortest pull-up.
-- The pin current leaves through XRhold (res_high_po, 0.35 by 10.8 um), and a switch joins the
-  anode to it. A clamp holds M1's gate at vss, so M1 sees a negative Vgs against the held anode.
-- The comparator's gb is pulled to vdd, so out is low and no output gate floats.
-
-What draws current in power-down is the clock input's switching (0.15 to 0.32 uA at 10 MHz
-over the corners) and leakage, which is largest in the comparator's minimum-length output stage
-(95 nA at ff_hot, from an operating point of the blocks in power-down). The anode sits at the
-hold level plus the dark current's share, 0.05 to 0.065 V under its active level, and a
-10-photoelectron flash adds about 0.21 V, which decays with XRhold and the sensor capacitance
-(about 0.7 us).
-
-The pdown bench (``benches/pdown.sp``) powers the channel up with rst_n held low, raises the
-sensor bias from 2 to 4 us, sets pd at 6 us and keeps it for 100 us, with seeded dark counts at
-1e6/s and a flash at 90 us. pd_current is the mean supply current from 10 to 20 us with the clock
-running. The clock then stops to save time steps, and the static current is printed from 30 to
-85 us. A maximum step of 5 ns in place of 20 ns gave 0.18402 against 0.18446 uA and the same
-anode maximum, so the bench uses 20 ns.
-
-Runs of ``signoff sim signoff/medlar.toml pdown --corner C`` on commit b583711, drawn blocks
-extracted:
->>>>>>> 054fc494268630548bcb4e4e63c819834865f829
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - State
      - Code on the DAC
      - cal_done
@@ -1411,55 +1373,10 @@ How long a vote is exposed depends on where the trial code sits against the trip
 A vote is spoiled with p = 1 - exp(-rate x window), and a miss bit goes wrong with p^3. The
 expected count per recalibration is summed over the bits whose clean answer is a miss, averaged
 over trips 9 to 62. These average 1.76 bits in the band and 1.20 under it.
-=======
-   * - Corner
-     - pd_current (uA)
-     - Clock stopped (uA)
-     - pd_anode (V)
-     - Anode held (V)
-     - Anode active (V)
-   * - tt
-     - 0.184
-     - 0.011
-     - 0.459
-     - 0.250
-     - 0.308
-   * - ss_cold
-     - 0.157
-     - 0.009
-     - 0.483
-     - 0.270
-     - 0.320
-   * - ss_hot
-     - 0.175
-     - 0.013
-     - 0.496
-     - 0.284
-     - 0.344
-   * - ff_cold
-     - 0.234
-     - 0.010
-     - 0.421
-     - 0.217
-     - 0.274
-   * - ff_hot
-     - 0.431
-     - 0.111
-     - 0.433
-     - 0.228
-     - 0.293
-
-The wake testbench (``benches/blocks/wake_tb.sp``) runs the blocks through
-``benches/analog.spice`` at code 35. It takes A1 from a photoelectron before power-down, holds pd
-for 20 us and gives the time from pd falling until shaped minus thr stays within 0.05 A1 of its
-level before power-down. It was run with ``signoff sim`` at each corner through a scratch
-configuration that lists the deck and the drawn blocks' extracted netlists (commit 92c4b3b):
->>>>>>> 054fc494268630548bcb4e4e63c819834865f829
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - At 1e6/s
      - Per vote
      - Per bit
@@ -1737,7 +1654,91 @@ Power-down current still falling
 - Fix: pd_current_ua is the later span alone, and pd_early_ua is printed beside it to show the
   drift. The figure is then an upper bound of the settled current, and it enters only
   duty_power, where 1 uA is worth 1.8 uW against about 48 uW of the 2 % active share.
-=======
+
+Power-down
+----------
+
+With pd high every analog block is switched off, the code stays in the logic, and the host's
+20 uA reference current holds the sensor near its bias. The switches sit in the bias tree, which
+owns the ibias pin, and are driven by pd_core and by pd_b from a kit inverter in the channel.
+
+- The reference diode stays on the pin. Every other mirror gate, and the DAC's baseline copy,
+  takes the line nbias behind a transmission gate. In power-down the line is pulled to vss,
+  pbias to vdd, the cascode bias resistor is cut, and the outputs into diode loads (i_amp,
+  i_comp, i_sink) are clamped.
+- A 0.35 um pfet header gives the rail vdd_up for the resistive pull-ups of the shaper's
+  reference and replica and for the DAC's supply pull-down. It is under 0.2 kOhm against the
+  118 kOhm of the shortest pull-up.
+- The pin current leaves through XRhold (res_high_po, 0.35 by 10.8 um), and a switch joins the
+  anode to it. A clamp holds M1's gate at vss, so M1 sees a negative Vgs against the held anode.
+- The comparator's gb is pulled to vdd, so out is low and no output gate floats.
+
+What draws current in power-down is the clock input's switching (0.15 to 0.32 uA at 10 MHz
+over the corners) and leakage, which is largest in the comparator's minimum-length output stage
+(95 nA at ff_hot, from an operating point of the blocks in power-down). The anode sits at the
+hold level plus the dark current's share, 0.05 to 0.065 V under its active level, and a
+10-photoelectron flash adds about 0.21 V, which decays with XRhold and the sensor capacitance
+(about 0.7 us).
+
+The pdown bench (``benches/pdown.sp``) powers the channel up with rst_n held low, raises the
+sensor bias from 2 to 4 us, sets pd at 6 us and keeps it for 100 us, with seeded dark counts at
+1e6/s and a flash at 90 us. pd_current is the mean supply current from 10 to 20 us with the clock
+running. The clock then stops to save time steps, and the static current is printed from 30 to
+85 us. A maximum step of 5 ns in place of 20 ns gave 0.18402 against 0.18446 uA and the same
+anode maximum, so the bench uses 20 ns.
+
+Runs of ``signoff sim signoff/medlar.toml pdown --corner C`` on commit b583711, drawn blocks
+extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd_current (uA)
+     - Clock stopped (uA)
+     - pd_anode (V)
+     - Anode held (V)
+     - Anode active (V)
+   * - tt
+     - 0.184
+     - 0.011
+     - 0.459
+     - 0.250
+     - 0.308
+   * - ss_cold
+     - 0.157
+     - 0.009
+     - 0.483
+     - 0.270
+     - 0.320
+   * - ss_hot
+     - 0.175
+     - 0.013
+     - 0.496
+     - 0.284
+     - 0.344
+   * - ff_cold
+     - 0.234
+     - 0.010
+     - 0.421
+     - 0.217
+     - 0.274
+   * - ff_hot
+     - 0.431
+     - 0.111
+     - 0.433
+     - 0.228
+     - 0.293
+
+The wake testbench (``benches/blocks/wake_tb.sp``) runs the blocks through
+``benches/analog.spice`` at code 35. It takes A1 from a photoelectron before power-down, holds pd
+for 20 us and gives the time from pd falling until shaped minus thr stays within 0.05 A1 of its
+level before power-down. It was run with ``signoff sim`` at each corner through a scratch
+configuration that lists the deck and the drawn blocks' extracted netlists (commit 92c4b3b):
+
+.. list-table::
+   :header-rows: 1
+
    * - Corner
      - Wake (us)
      - A1 (mV)
@@ -1844,4 +1845,3 @@ Planted fault
 ``tests/faults/no_anode_hold.patch`` leaves out the switch from the anode to XRhold. Applied to
 a copy of the clone on commit c8524d5, the pdown bench at tt gave pd_anode 1.715 V, so
 spec:pd_anode fails.
->>>>>>> 054fc494268630548bcb4e4e63c819834865f829
