@@ -1470,5 +1470,5 @@ Planted fault
 -------------
 
 ``tests/faults/no_anode_hold.patch`` leaves out the switch from the anode to XRhold. Applied to
-a copy of the clone on commit c8524d5, the pdown bench at tt gave pd_anode 1.715 V, so
-spec:pd_anode fails.
+a copy of the clone, the pdown bench at tt gave pd_anode 1.715 V on commit c8524d5 and again on
+commit 92c4b3b (the anode drifts up to 0.81 V on the dark current alone), so spec:pd_anode fails.
