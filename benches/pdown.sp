@@ -15,8 +15,10 @@ Cfault cal_fault vss 1p
 
 * HOST
 * Reset is held, so the code stays at 0. The analog state in power-down does not depend on it.
-* The clock stops after the current window at 20 us, which saves most of the run's time steps.
-Vclock clk_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n 200)
+* The clock runs for 20 cycles only, 4 us after pd rises, where the current is taken with the clock
+* buffer's switching in it. Each clock cycle costs about 1.6 s of run time, and 200 cycles had
+* doubled the run.
+Vclock clk_source 0 pulse(0 {vdd} 10u 1n 1n 49n 100n 20)
 Rclock clk_source clk 50
 Vreset rst_n 0 0
 Vpd pd_source 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
@@ -31,7 +33,7 @@ set num_threads=1
 save i(Vsupply) v(anode)
 tran 0.1n $&window_end 0 $&max_step
 meas tran active_current avg i(Vsupply) from=5u to=6u
-meas tran supply_current avg i(Vsupply) from=10u to=20u
+meas tran supply_current avg i(Vsupply) from=10u to=12u
 meas tran stopped_current avg i(Vsupply) from=30u to=85u
 meas tran anode_active avg v(anode) from=5u to=6u
 meas tran anode_held avg v(anode) from=30u to=85u
