@@ -1845,3 +1845,19 @@ Planted fault
 ``tests/faults/no_anode_hold.patch`` leaves out the switch from the anode to XRhold. Applied to
 a copy of the clone, the pdown bench at tt gave pd_anode 1.715 V on commit c8524d5 and again on
 commit 92c4b3b (the anode drifts up to 0.81 V on the dark current alone), so spec:pd_anode fails.
+
+Run time of the pdown bench
+---------------------------
+
+- Seen on commit f217540 (``signoff sim signoff/medlar.toml pdown``, three corners at once, drawn
+  blocks extracted): 415 s at tt and 504 to 506 s at ss_hot and ff_hot. The bench is also the
+  target of the planted fault no_anode_hold, which reruns it at every corner in CI.
+- Cause: the clock ran for 200 cycles, from power-up to 20 us, although reset is held. Each cycle
+  costs about 1.6 s of run time in the edges of the kit buffers and the logic's bridges. With the
+  clock stopped at pd's entry the run took 189 s at tt, and without the dark counts 57 s. A 100 ns
+  largest step instead of 20 ns saved nothing (204 s).
+- Fix: the clock runs only for the 20 cycles of the current window, 10 to 12 us (4 us after pd
+  rises), so pd_current still holds the clock buffer's switching. pd_current at tt reads 0.237 uA
+  against 0.184 uA over 10 to 20 us before, because the window sits earlier on the current's
+  tail after entry; pd_anode is unchanged (0.4592 V at tt, 0.4961 V at ss_hot, 0.4332 V at ff_hot).
+  The runs took 197 to 253 s with eight runs on the machine.
