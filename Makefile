@@ -87,9 +87,10 @@ crossings: rtl layout merged
 # here, since model/long.py enters each run that left no figures as failed and then exits non-zero.
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 SUPPLIES = 1.62,1.71,1.8,1.89,1.98
-# The logic's wake count (WAKE_CYCLES at 10 MHz) and the longest recal_time of the modes bench.
-WAKE_US = 3
-RECAL_US = 8
+# hit's dead time after pd falls (the synchroniser and the logic's WAKE_CYCLES, 33 cycles at
+# 10 MHz) and in the longest recalibration (77 cycles), from the logic bench's cases.
+WAKE_US = 3.3
+RECAL_US = 7.8
 
 records: rtl layout merged
 	-signoff sim -j 5 $(CONFIG) model --corner $(CORNERS) --at vdd=$(SUPPLIES)
