@@ -1842,9 +1842,16 @@ Anode level for the flash
 Planted fault
 -------------
 
-``tests/faults/no_anode_hold.patch`` leaves out the switch from the anode to XRhold. Applied to
-a copy of the clone, the pdown bench at tt gave pd_anode 1.715 V on commit c8524d5 and again on
-commit 92c4b3b (the anode drifts up to 0.81 V on the dark current alone), so spec:pd_anode fails.
+A first planted fault, ``no_anode_hold.patch``, left out the switch from the anode to XRhold.
+Applied to a copy of the clone, the pdown bench at tt gave pd_anode 1.715 V on commit c8524d5 and
+again on commit 92c4b3b (the anode drifts up to 0.81 V on the dark current alone), so
+spec:pd_anode failed. It was dropped from CI after the CI run of e57e0e2 (see the note on the CI
+run time of the modes below) and the patch removed: the fault reran the pdown bench, about 200 s,
+at five corners two at a time, and held the faults phase for 11 minutes. The anode hold is still
+held by the pd_anode row itself. The planted fault for the modes is now
+``tests/faults/vote_on_any_hit.patch``, a recalibration vote that ends its bit at the first hit
+rather than the first miss, so that one dark pulse decides a bit. The logic bench catches it in
+seconds: 4275 failures of 501 cases on a copy of commit 5b64cf2, among them the dark-pulse cases.
 
 Run time of the pdown bench
 ---------------------------
