@@ -1857,8 +1857,8 @@ Run time of the pdown bench
 ---------------------------
 
 - Seen on commit f217540 (``signoff sim signoff/medlar.toml pdown``, three corners at once, drawn
-  blocks extracted): 415 s at tt and 504 to 506 s at ss_hot and ff_hot. The bench is also the
-  target of the planted fault no_anode_hold, which reruns it at every corner in CI.
+  blocks extracted): 415 s at tt and 504 to 506 s at ss_hot and ff_hot. The bench was then also
+  the target of the planted fault no_anode_hold, which reran it at every corner in CI.
 - Cause: the clock ran for 200 cycles, from power-up to 20 us, although reset is held. Each cycle
   costs about 1.6 s of run time in the edges of the kit buffers and the logic's bridges. With the
   clock stopped at pd's entry the run took 189 s at tt, and without the dark counts 57 s. A 100 ns
