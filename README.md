@@ -22,12 +22,19 @@ tap near 0.9 V still settles within a clock cycle at slow transistors, low resis
 nearby logic. The input stage, the shaper and the decoupling block are drawn in Magic and signed
 off on their extracted netlists.
 
+Between measurements the host can raise pd: the analog path then draws well under a microamp,
+the anode is held near its operating level by the reference current, and the logic keeps its
+code, so the channel is counting again a few microseconds after pd falls. A rising edge of
+cal_req recalibrates the threshold with the sensor at its operating bias, with votes that a
+dark pulse can't decide, so a drift of supply or temperature after power-up can be trimmed away.
+
 ```
              +---------------------------- medlar_channel ----------------------------+
  anode ------| medlar_rcg --drain--> medlar_shaper --shaped--> medlar_comp --+-> kit inverters --> hit
              |                     (mirror, R_T, pole-zero)     thr ^        |              |
  ibias ------| medlar_bias --currents to every block--> medlar_dac -+        |              |
- clk, rst_n -| kit buffers --> medlar_cal (SystemVerilog) <-- kit inverter --+              |
+ clk, rst_n,-| kit buffers --> medlar_cal (SystemVerilog) <-- kit inverter --+              |
+ pd, cal_req |                                                                              |
              |        code[5:0] --> kit buffers --> medlar_dac       medlar_decap (vdd, vss)|--> cal_done, cal_fault
              +------------------------------------------------------------------------------+
 ```
@@ -41,8 +48,10 @@ off on their extracted netlists.
 | ibias | in | 20 uA into the pin | reference current, sunk by a diode-connected nfet |
 | clk | in | CMOS, 10 MHz | calibration clock |
 | rst_n | in | CMOS | low holds the logic in reset; it must stay low until vdd is within its range |
-| hit | out | CMOS | high while a pulse is beyond the threshold, one pulse per event; valid after cal_done from 1 us after the sensor bias ramp ends |
-| cal_done | out | CMOS | high once the threshold is set; the host raises the sensor bias after it |
+| pd | in | CMOS, asynchronous | high powers the analog path down, with the anode held and the code kept; clk may stop from 5 cycles after pd rises until pd falls |
+| cal_req | in | CMOS, synchronous to clk | a rising edge while cal_done is high starts a recalibration with the sensor biased |
+| hit | out | CMOS | high while a pulse is beyond the threshold, one pulse per event; passed only while cal_done is high and pd is low, and valid from 1 us after the sensor bias ramp ends |
+| cal_done | out | CMOS | high once the threshold is set; the host raises the sensor bias after it. Low in power-down, in the wake and during a recalibration |
 | cal_fault | out | CMOS | high with cal_done when the search never tripped or the code was clamped at 0 |
 
 Calibration takes 80 clock cycles after reset is released: a 30-cycle settle wait for the
@@ -105,7 +114,8 @@ The project's own rows, from the same run:
 The model rows are computed by the model from block runs on the same netlists (drawn blocks
 extracted, the others as schematics). Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints. The long records on the model (`make records`, outside CI)
-are in `doc/model_records.rst`, from runs on commit 461e172. The
+are in `doc/model_records.rst`, from runs on commit f217540, with the counts lost to a wake and a
+recalibration against the rate of light. The
 crossings run (`make crossings`, outside CI) is in `doc/crossings.rst`, from commit da237ff,
 every row met.
 
