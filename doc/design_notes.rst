@@ -1868,3 +1868,30 @@ Run time of the pdown bench
   against 0.184 uA over 10 to 20 us before, because the window sits earlier on the current's
   tail after entry; pd_anode is unchanged (0.4592 V at tt, 0.4961 V at ss_hot, 0.4332 V at ff_hot).
   The runs took 197 to 253 s with eight runs on the machine.
+
+CI run time with the modes
+--------------------------
+
+- Seen in the CI run of e57e0e2 (``.ci/run`` on a clean clone, empty HOME, 8 cores): 2751 s in
+  all, over the 30 minutes that the issue asks for. The spec check took about 2090 s and the
+  planted faults about 11 minutes. signoff started the modes and pdown benches last, so two modes
+  runs of about 470 s each ran alone at the end, and the fault no_anode_hold reran the pdown
+  bench (about 200 s) at five corners, two at a time.
+- First attempt (before that run): the pdown bench's clock ran for 200 cycles; it now runs for the
+  20 cycles of its current window (the note on the pdown bench's run time, 415 s to about 200 s).
+- Second and third attempts (commit 42fae63): the modes benches are listed first in
+  ``signoff/medlar.toml``, and the planted fault for the modes is now the recalibration vote
+  caught by the logic bench in seconds, in place of the anode-hold fault (see the power-down's
+  planted fault note).
+- The CI run of a377d84 after them took 2384 s (39.7 minutes): the spec check 2043 s and the
+  faults 300 s, every row met and SIGNOFF PASS on all four configurations. The runs of the spec
+  check add up to 16,433 s over a span of 2025 s, so the eight cores were busy to the end and the
+  check is bound by the work itself. The largest shares are calres 5354 s (206 to 508 s a run),
+  modes 2716 s (494 to 598 s), supply 1608 s, pdown 1317 s, count 1233 s and slowramp 987 s.
+- Cause, as far as we know: the modes and pdown benches add about 4000 CPU seconds, and every
+  channel bench runs 20 to 45% longer than in the CI run of 2a71281 (supply 302 to 342 s a run
+  against 203 to 242, startup 50 to 67 against 33 to 41). The startup bench at tt alone took 69 s
+  on this design against 54 s on commit 2bb727b, before the power-down circuit. Replacing the
+  vdd_up header, the transmission gate of the bias line, or the new hit gate with ideal parts
+  one at a time did not bring it back (88 to 92 s each with three runs at once), so the cause is
+  not found yet. The CI time stays in ``signoff/pending``.

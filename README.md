@@ -56,14 +56,16 @@ dark pulse can't decide, so a drift of supply or temperature after power-up can 
 
 Calibration takes 80 clock cycles after reset is released: a 30-cycle settle wait for the
 baseline and the DAC, three single votes and three 3-vote majorities of 4 cycles each, and 2
-cycles to finish (8 us at 10 MHz).
+cycles to finish (8 us at 10 MHz). A recalibration on cal_req takes 29 to 77 cycles from the
+request edge, and cal_done returns 33 cycles after pd falls.
 
 ## Results
 
 The figures below come from the `signoff run` of the CI run of 2026-12-24 on a clean clone of
-commit 461e172 (`.ci/run` with an empty HOME, 8 cores, nothing else running, 1394 s or 23.2
+commit a377d84 (`.ci/run` with an empty HOME, 8 cores, nothing else running, 2384 s or 39.7
 minutes as the CI log prints it, SIGNOFF PASS for signoff/medlar.toml and for the three drawn
-blocks, all four planted faults caught, `signoff/pending` empty). The input stage, the shaper and the
+blocks, all four planted faults caught). `signoff/pending` holds one item: the CI time, which is
+over its aim of 30 minutes. The input stage, the shaper and the
 decoupling block are drawn, and every channel bench simulates their extracted netlists
 (capacitance only, Magic's extraction with parallel fingers merged), with the bias tree, the
 comparator and the DAC as schematics; signoff labels such rows schematic because some blocks
@@ -74,40 +76,47 @@ gives every row at every corner.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| one_pe_snr (A1 over rms noise) | 20 or more | 61.3 | 54.7 at ff_hot | pulse |
+| one_pe_snr (A1 over rms noise) | 20 or more | 61.1 | 54.6 at ff_hot | pulse |
 | pair_150ns (pulses from two 1-pe events 150 ns apart) | 2 | 2 | 2 at every corner | pair |
 | power | 4.6 mW or less | 2.38 mW | tt only | power |
-| linearity (1 to 15 pe, % of full scale) | 5 or less | 1.13 | 1.50 at ss_hot | linearity |
-| cal_residual (% of A1, 16 mismatch samples) | 10 or less | 0.34 to 4.52 | tt only | calres |
-| cal_uncalibrated (stretch, at the no-mismatch run's code) | printed | 1.5 to 88.0 | tt only | calres |
+| linearity (1 to 15 pe, % of full scale) | 5 or less | 1.08 | 1.48 at ss_hot | linearity |
+| cal_residual (% of A1, 16 mismatch samples) | 10 or less | 0.09 to 2.93 | tt only | calres |
+| cal_uncalibrated (stretch, at the no-mismatch run's code) | printed | 0.45 to 99.4 | tt only | calres |
 | cal_time | 10 us or less | 7.91 us | 7.99 us at ff_cold and ff_hot | startup |
-| model_a1 (model's A1 against the transistors', same corner) | 5% or less | 1.92% | 2.13% at ss_hot | model |
+| model_a1 (model's A1 against the transistors', same corner) | 5% or less | 1.82% | 1.86% at ss_cold | model |
 | model_peaks (stretch, separate peaks of the model's spectrum) | 15 or more | 25 | 24 at ss_cold and ff_hot | model |
 | input_standing | 340 uA or more | 453 uA | 449 uA at ss_cold | linearity |
 | input_loop_pm (worst of 1 pF, 5 pF pad and M1 at 110 uA) | 45 deg or more | 60.6 deg | 56.2 deg at ff_cold | loop |
-| dac_step (largest step over A1) | 0.1 or less | 0.058 | 0.063 at ss_cold | dac |
+| dac_step (largest step over A1) | 0.1 or less | 0.058 | 0.062 at ss_cold | dac |
 | dac_window (spare codes) | 4 or more | 25 | 25 at tt, ss_cold and ff_cold | startup |
 | count_tt, count_corners (events answered by exactly one pulse) | 16 | 16 | 16 at every corner | count |
-| logic_bench, logic_cases, logic_reset | 0, 64 or more, 0 | 0, 233, 0 | no corners | logic (Icarus) |
-| flow_setup, flow_hold, flow_route | 0 or more, 0 or more, 0 | 6.1 ns, 0.156 ns, 0 | slow and fast | flow (OpenROAD, sky130hd) |
+| logic_bench, logic_cases, logic_reset | 0, 64 or more, 0 | 0, 501, 0 | no corners | logic (Icarus) |
+| flow_setup, flow_hold, flow_route | 0 or more, 0 or more, 0 | 4.30 ns, 0.159 ns, 0 | slow and fast | flow (OpenROAD, sky130hd) |
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| cal_residual_corners (% of A1, no mismatch) | 10 or less | 2.62 | 7.07 at ss_hot | calres |
-| supply_move_up, supply_move_back (% of A1 after vdd moves from 1.62 to 1.98 V and back) | 10 or less | 0.79, 3.72 | 1.91 at ff_hot, 5.75 at ss_hot | supply |
-| slow_ramp_residual (% of A1 at the final supply, calibrated during a 1 ms ramp) | 10 or less | 1.96 | 5.90 at ss_hot | slowramp |
-| supply_residual (% of A1, trip at 1.62 to 1.98 V, code held) | 10 or less | 5.55 | 5.65 at ss_hot | threshold |
-| temperature_residual (% of A1, trip 30 C warmer and colder, code held) | 10 or less | 5.85 | 6.75 at ss_hot | threshold |
+| cal_residual_corners (% of A1, no mismatch) | 10 or less | 2.61 | 6.35 at ss_hot | calres |
+| supply_move_up, supply_move_back (% of A1 after vdd moves from 1.62 to 1.98 V and back) | 10 or less | 0.08, 3.23 | 2.92 at ff_hot, 4.39 at ss_hot | supply |
+| slow_ramp_residual (% of A1 at the final supply, calibrated during a 1 ms ramp) | 10 or less | 2.43 | 5.92 at ss_hot | slowramp |
+| supply_residual (% of A1, trip at 1.62 to 1.98 V, code held) | 10 or less | 5.73 | 5.73 at tt | threshold |
+| temperature_residual (% of A1, trip 30 C warmer and colder, code held) | 10 or less | 5.97 | 6.73 at ss_hot | threshold |
 | settle_after_bias_ramp | 1 us or less | 0.36 us | 0.38 us at ff_hot | settle |
 | slow_ramp_cal_time, slow_ramp_window (1 ms supply ramp) | 10 us or less, 4 codes or more | 7.91 us, 26 | 7.91 us, 25 at ss_cold and ff_cold | slowramp |
-| snr_comparator_input (A1 over the noise of shaped minus thr) | 20 or more | 56.8 | 49.9 at ff_hot | pulse |
-| edge_excursion (clock-edge excursion of shaped minus thr, over A1) | 0.1 or less | 0.030 | 0.041 at ff_cold | edges |
-| dac_settle (8-code step to 0.25 code) | 60 ns or less | 13.5 ns | 14.4 ns at ss_hot (29.3 ns at the slow, low-resistor crossing) | dac |
+| snr_comparator_input (A1 over the noise of shaped minus thr) | 20 or more | 56.7 | 49.9 at ff_hot | pulse |
+| edge_excursion (clock-edge excursion of shaped minus thr, over A1) | 0.1 or less | 0.029 | 0.040 at ff_cold | edges |
+| dac_settle (8-code step to 0.25 code) | 60 ns or less | 14.8 ns | 14.8 ns at tt (29.3 ns at the slow, low-resistor crossing, commit da237ff) | dac |
 | loop_pm_pad5p, loop_pm_low_current | 45 deg or more | 71.8, 60.6 deg | 66.7, 56.2 deg at ff_cold | loop |
 | pair_unmatched, count_unmatched | 0 | 0, 0 | 0 at every corner | pair, count |
 | rate_shift (stretch, baseline shift between pulses at 2 Mpe/s, over A1) | printed | 0.001 | | rate |
+| pd_current (supply current in power-down, 20 clock cycles) | 2 uA or less | 0.237 uA | 0.485 uA at ff_hot | pdown |
+| pd_anode (100 us of power-down, dark counts and a 10-pe flash) | 0.6 V or less | 0.459 V | 0.496 V at ss_hot | pdown |
+| wake_time (pd falling until shaped minus thr is back within 0.05 A1) | 5 us or less | 2.69 us | 2.88 us at ss_cold | modes |
+| wake_count, wake_unmatched (16 events from 5 us after the wake) | 16, 0 | 16, 0 | 16, 0 at every corner | modes |
+| recal_time (cal_req to cal_done among dark pulses at 1 Mcps) | 10 us or less | 5.78 us | 5.78 us at ss_cold | modes |
+| recal_residual (% of A1 after the recalibration) | 10 or less | 3.91 | 5.67 at ss_hot | modes |
+| duty_power (stretch, 200 us every 10 ms with one wake) | printed | 48.3 uW | 41.8 to 55.8 uW | modes |
 | decap_capacitance (vdd to vss at 1 MHz, signoff/medlar_decap.toml) | 200 pF or more | 206.0 pF | 204.0 pF at ss_hot | decap |
 | model_count_ratio (dark counts at the calibrated code over the primary dark avalanches, model) | 0.9 to 1.1 | 0.998 | 0.997 at ss_hot | model |
 
