@@ -1893,5 +1893,8 @@ CI run time with the modes
   against 203 to 242, startup 50 to 67 against 33 to 41). The startup bench at tt alone took 69 s
   on this design against 54 s on commit 2bb727b, before the power-down circuit. Replacing the
   vdd_up header, the transmission gate of the bias line, or the new hit gate with ideal parts
-  one at a time did not bring it back (88 to 92 s each with three runs at once), so the cause is
-  not found yet. The CI time stays in ``signoff/pending``.
+  one at a time did not bring it back (88 to 92 s each with three runs at once). The startup
+  bench at tt with three runs at once took 82 s on 2bb727b, 88.5 s on ecfac39 (the power-down
+  circuit) and 94.7 s on a937769 (the clamps of the bias outputs), so the power-down circuit
+  accounts for about 15% of a run. The rest of the rise against the CI run of 2a71281 is not
+  explained yet. The CI time stays in ``signoff/pending``.
