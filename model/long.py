@@ -41,8 +41,7 @@ def why_failed(folder):
 
 
 # RECORDS AT A CORNER'S OWN SUPPLY
-def record(folder, events, seconds, linearity_events, out):
-    channel, a1_tran, _ = bench.channel_from_runs(folder)
+def record(channel, a1_tran, events, seconds, linearity_events, out):
     rng = np.random.default_rng(bench.SEED)
     a1 = channel.a1
     amplitudes = records.spectrum(channel, rng, events, bench.SPECTRUM_PHOTONS)
@@ -72,10 +71,9 @@ def record(folder, events, seconds, linearity_events, out):
 
 
 # DEAD TIME OF THE MODES
-def duty_losses(folder, wake, recal, windows):
+def duty_losses(channel, wake, recal, windows):
     """Counts a measurement window at each of DUTY_RATES, and the share lost to a wake and to a
     recalibration, both placed at the window's start (the source lit as pd falls)."""
-    channel, _, _ = bench.channel_from_runs(folder)
     rng = np.random.default_rng(bench.SEED)
     rows = []
     for rate in DUTY_RATES:
@@ -133,7 +131,8 @@ def main():
         try:
             if len(nominal) != 1:
                 raise ValueError(f"the supplies {arguments.supplies} hold {own[corner]} V {len(nominal)} times")
-            figures = record(folder_of(runs, corner, nominal[0]), arguments.events, arguments.seconds,
+            channel, a1_tran, _ = bench.channel_from_runs(folder_of(runs, corner, nominal[0]))
+            figures = record(channel, a1_tran, arguments.events, arguments.seconds,
                              arguments.linearity_events, pathlib.Path(arguments.out) / corner)
             long_rows.append([corner, f"{figures['a1_mv']:.2f}", f"{figures['a1_err_pct']:.2f}",
                               figures["peaks"], f"{figures['threshold_pe']:.3f}", f"{figures['count_ratio']:.3f}",
@@ -141,8 +140,7 @@ def main():
             linearity_rows.append([corner, f"{figures['linearity_pct']:.2f}", f"{figures['gain_15']:.3f}",
                                    f"{figures['rms_15']:.2f}", f"{figures['error_15_pct']:.2f}"])
             for rate, whole, wake_pct, recal_pct in duty_losses(
-                    folder_of(runs, corner, nominal[0]), arguments.wake_us * 1e-6, arguments.recal_us * 1e-6,
-                    arguments.duty_windows):
+                    channel, arguments.wake_us * 1e-6, arguments.recal_us * 1e-6, arguments.duty_windows):
                 duty_rows.append([corner, f"{rate * 1e-6:g}", f"{whole:.1f}", f"{wake_pct:.2f}", f"{recal_pct:.2f}"])
         except FAILURES as error:
             long_rows.append(failed_row(corner, error, 7))
