@@ -13,6 +13,9 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 * 0.93 kOhm, slowly, because the pole-zero network passes a fast step at four times that gain.
 * The ramp then crosses the target at about 8 mV/us, and the run stops at the trip.
 .param idc_start=10u idc_stop=35.5u
+* A channel without calibration would be trimmed to one code for every part: the code that this
+* bench calibrates at tt with no mismatch. The row calres_typical_code holds it to that run.
+.param code_typical=28
 * Gear integration: with the trapezoidal rule, mismatch sample 15 stopped at 13.06 us with
 * "timestep too small" on the clock source's branch (CI run of 2026-12-23); gear runs it through.
 .option method=gear
@@ -37,14 +40,10 @@ Iramp 0 anode pwl(0 0 13.5u 0 14.3u {idc_start} 17.3u {idc_stop})
 xnoise anode calres_noise inoise={inoise}
 Btrip trip 0 v=(time>14.3u)*v(hit)
 
-.csparam supply={vdd}
+.csparam supply={vdd} code_typical={code_typical}
 .option klu
 .control
 set num_threads=1
-* The post script needs the code of a run without mismatch. The script starts that run now, beside
-* this one, so that it is ready when the samples end; it does nothing in a run without mismatch or
-* when another sample has started it. The run folder lies six levels under the project's root.
-shell python3 ../../../../../../benches/calres_typical.py --start
 save v(hit) v(trip) v(cal_done) v(xchannel.shaped) v(xchannel.i_dac) v(xchannel.i_dac_sink)
 + v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 stop when v(trip) > 1.2
@@ -123,14 +122,19 @@ if abs(noise_mv - 0.51) gt 0.13
   echo "calres: noise off its estimate"
   let void = 1
 end
-* The uncalibrated error needs the code that calibration sets at this corner with no mismatch.
-* The logic's co-simulation can't run twice in one ngspice session, so benches/calres_typical.py
-* (the bench's post script) finds that code in a run of its own and prints uncal_pct.
+
+* UNCALIBRATED ERROR
+* The trip error moved from the calibrated code to code_typical by this run's own DAC step
+let uncal_mv = error_mv - (code_typical - code)*lsb_mv
+let uncal_pct = 100*abs(uncal_mv)/a1_mv
+let code_offset = code - code_typical
 if void
   echo "residual_pct = failed"
   echo "error_mv = failed"
+  echo "uncal_pct = failed"
+  echo "code_offset = failed"
 else
-  print residual_pct error_mv
+  print residual_pct error_mv uncal_pct code_offset
 end
 .endc
 .end
