@@ -1169,6 +1169,157 @@ DAC tap tree at the crossing: low-Vt switches
   crossings (crossings run on commit da237ff, ``doc/crossings.rst``, every row of every block met
   there), and 3.1 to 14.4 ns at the five corners (CI run of 2026-12-24 on commit 461e172).
 
+DAC tap tree on the specified devices
+-------------------------------------
+
+- Seen in the fourth review (E1): the tree of the previous note uses 126 pfet_01v8_lvt, which is
+  not among the specification's devices, and no test looked for it.
+- Analysis at the slow, low-resistor crossing (ss, 1.62 V, -20 C), with a tap at 0.9 V, the gate
+  at a rail and 1 mV across the switch (device operating points, ngspice by hand):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Switch
+       - Vth, body on its rail
+       - Vth, body on the tap
+     * - nfet_01v8_lvt, W = 0.64, L = 0.35
+       - 0.75 V
+       - 0.62 V
+     * - pfet_01v8, W = 1.26, L = 0.15
+       - 1.02 V
+       - 0.90 V
+     * - nfet_01v8, W = 0.64, L = 0.15
+       - 0.96 V
+       -
+
+  The nfet has 0.72 V of gate drive and the pfet 0.9 V, so only body ties bring either switch
+  into conduction. The pair of the first two rows reads 51, 93 and 122 kOhm at taps of 0.86,
+  0.90 and 0.94 V with its bodies on the rails, and 13, 15 and 17 kOhm with them on the tap,
+  against 34, 28 and 24 kOhm for the low-Vt pair it replaces. The lvt nfet conducts best at
+  0.35 um, where its roll-off lowers Vth by 0.1 V against 0.15 um. The pfet is best at 0.15 um.
+- The price of a body tie is its well. A pfet drawn by the kit's generator with its guard ring
+  sits in 2.1 by 3.0 to 3.9 um of n-well (5 to 6 fF to the substrate at 1 V), and an nfet in
+  about 2.3 by 2.9 um of isolated p-well (5 to 6 fF to the deep n-well), against 1 to 2 fF of
+  the switches' own capacitance on a tree node.
+- Attempts, each a scratch DAC cell in a copy of the dac bench's deck with the 64 operating
+  points left out (the same transient and settle measure, which gave the bench's 27.25 and
+  63.36 ns on two trees), on commit d21a371. The settle times are at the crossing unless a
+  corner is named:
+
+  8. nfet_01v8_lvt with the body on vss and pfet_01v8 in an n-well per multiplexer tied to its
+     output: 62.2 ns at 1.68 um, 63.4 ns at 0.84 um (``signoff sim benches/crossings.toml dac``
+     on the scratch cell).
+  9. Wells per switch tied to the tap side. pfet wells only, with the nfet on vss: 58.5 ns at
+     0.84 um, 36.6 ns at 1.68 um, 16.6 ns with a 2.5 um nfet, but that one took 42.9 ns at
+     ff_hot and 38.5 ns at ss_lowrc_hot. The nfet alone in an isolated p-well, with the pfet on
+     vdd: 43.5 ns. Both tied: 25.0 ns at 0.84 um.
+  10. As attempt 9 with both tied and the gate areas matched (nfet 0.84 by 0.35 um, pfet 1.68 by
+      0.15 um): 10.2 ns at the crossing, but 47.5 ns at tt and 39.9 ns at ff_hot.
+  11. As attempt 10 with one well per multiplexer on its output: 28 to 59 ns over tt, ff_hot,
+      ss_hot and three crossings.
+  12. Every body on the centre, so one n-well and one isolated p-well hold the whole tree:
+      1.5 to 14.5 ns with the sizes of attempt 10 (six corners), 2.4 to 11.6 ns with 0.64 and
+      1.26 um and 1.8 to 16.9 ns with 0.42 and 0.84 um (all nine corners). With the n-well
+      alone and 2.5 um nfets on vss: 3.9 to 37.2 ns (six corners).
+
+- Causes met on the way:
+
+  - The charge of the gate edges cancels on the tree nodes only when the nfet's and the pfet's
+    gate areas match. With the nfet's twice the pfet's, a code change kicked thr by 12 to 28
+    codes before it settled (attempt 9), and with matched areas by less than 4 codes.
+  - After every code change the centre rings at about 30 MHz for some 200 ns, by 0.13 to 0.17
+    code with the old tree. A well on a tree node carries its charge with the node, and that
+    charge comes from the string, so the ringing grew to 0.22 to 0.33 code with wells on the
+    tree nodes. That is most of the quarter-code band, and it set the settle times of attempts 9
+    to 11 at tt and at the fast corners, where the switches themselves settle in 5 ns. With the
+    loads of attempt 10 on the string taps alone, tt read 3.5 ns; on levels 1 to 5 alone,
+    47.1 ns. The ringing is absent when the code does not change.
+
+- Fix: attempt 12 at 0.64 and 1.26 um. Every switch is an nfet_01v8_lvt (0.64 by 0.35 um) and a
+  pfet_01v8 (1.26 by 0.15 um), and every body is on the centre, which lies within 32 codes
+  (60 mV) of any tap, so the switches see no body effect and no well moves with a code change.
+  The pfets share one n-well, and the nfets one p-well isolated by a deep n-well on vdd, both
+  wells tied to the centre by their tap rings. The diodes to the wells are forward-biased by
+  60 mV at most, and in power-down the wells fall with the string, so the deep n-well junction
+  stays reversed. The ports and the complement inverters are unchanged.
+- The two wells load the centre and are in the cell as Cwire_nwell (54 fF to vss) and
+  Cwire_pwell (90 fF to vdd), estimated for 63 pfet pairs in about 330 um2 of n-well and 63
+  nfet pairs in about 240 um2 of p-well, from the kit's junction capacitance per area and
+  perimeter at 1 V of reverse bias. The next layout work draws them as two arrays of the kit
+  generator's devices without guard rings, each array in its own well with a tap ring.
+- Figures on commit 5bc78a1 (schematic DAC, drawn blocks extracted), against commit d21a371:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - dac_settle, ns
+       - dac_step
+       - dac_settle before, ns
+     * - tt
+       - 3.39
+       - 0.0575
+       - 14.79
+     * - ss_cold
+       - 8.45
+       - 0.0624
+       - 14.21
+     * - ss_hot
+       - 7.40
+       - 0.0622
+       - 13.51
+     * - ff_cold
+       - 2.38
+       - 0.0554
+       - 4.90
+     * - ff_hot
+       - 3.22
+       - 0.0538
+       - 5.39
+     * - ss_lowrc_cold
+       - 11.59
+       - 0.0562
+       - 27.25
+     * - ss_lowrc_hot
+       - 9.81
+       - 0.0554
+       - 22.73
+     * - ff_highrc_cold
+       - 6.50
+       - 0.0637
+       - 9.87
+     * - ff_highrc_hot
+       - 5.50
+       - 0.0635
+       - 10.37
+
+  The corners come from ``signoff sim signoff/medlar.toml dac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+  and the crossings from ``signoff sim benches/crossings.toml dac``. dac_step is unchanged to the
+  fourth digit.
+- Other rows on the same commit (before in brackets, commit d21a371):
+
+  - startup at the five corners: spare_codes 25 to 26 and cal_us 7.90 to 7.99, codes 28 and 29
+    as before (25 and 7.90 to 7.91 us at tt and ss_cold).
+  - edges: edge_over_a1 0.032 at tt (0.029), 0.041 at ff_cold (0.040) and ff_hot (0.038), the
+    worst of the five corners. With the p-well load moved to vss in a scratch cell, tt read
+    0.031, so the deep n-well's coupling to vdd is a quarter of the increase.
+  - pulse: snr_thr 56.8 at tt (56.7) and 50.5 at ff_hot (49.9).
+  - pdown at tt: pd_current 0.236 uA (0.237).
+  - ``make crossings`` (``doc/crossings.rst``): every row of every block met at the four
+    crossings, in 918 CPU seconds on two cores.
+  - The dac bench at tt took 72.7 CPU seconds (69.3 before).
+
+- Steps other than the bench's 24 to 32 were run on the scratch deck at the crossing: 40 to 32
+  settled in 15.4 ns (25.6 ns on the old tree), and 31 to 32, where every level switches, in
+  54.6 ns (57.4 ns), both set by the centre's ringing rather than by the tree.
+- ``tests/test_devices.py`` reads every cell in ``cells/`` and fails on any instance that is not
+  one of the specification's devices (with its number of terminals), a subcircuit defined in
+  ``cells/``, a kit standard cell, a Cwire_* capacitor, or one of the XSPICE bridges and the
+  d_cosim block that join the channel to its logic. ``tests/cases/foreign_device.spice`` holds a
+  pfet_01v8_lvt and a res_xhigh_po among allowed devices, and the test requires exactly those two
+  lines to be rejected. On the tree of commit d21a371 the check rejects the 126 low-Vt pfets.
+
 Uncalibrated error from a no-mismatch run
 -----------------------------------------
 
