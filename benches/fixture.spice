@@ -12,9 +12,14 @@ Rground ground_source ground_package 0.5
 Lground ground_package vss 1n
 
 * REFERENCE CURRENT
-Iref 0 ibias 20u
-Rref ibias 0 10Meg
-Cref ibias 0 1p
+* A host may sleep its reference generator: the current stops at ref_stop and returns at
+* ref_start, with 10 ns edges. The defaults never stop it. A deck that sets them must do so
+* after including this file, because the last .param of a name wins.
+.param ref_stop=1 ref_start=2
+Iref 0 ibias_host pwl(0 20u {ref_stop} 20u {ref_stop+10n} 0 {ref_start} 0 {ref_start+10n} 20u)
+Rref ibias_host 0 10Meg
+Cref ibias_host 0 1p
+Vibias ibias_host ibias 0
 
 * SENSOR
 * Held 1 V below breakdown until tramp, then raised by 7 V in 2 us to 6 V of excess bias.

@@ -97,10 +97,15 @@ def wake_count(time, hit, vdd, events_ns, open_ns=events.PD_RISE_NS,
     return pulses.match(edges_ns[edges_ns < close_ns], events_ns, open_ns)
 
 
-def duty_power_uw(active_mw, pd_current_ua, vdd, wake_us, measure_us=MEASURE_US, interval_us=INTERVAL_US):
-    """Mean power when the channel wakes, measures and powers down again once every interval."""
+def duty_power_uw(active_mw, reference_ua, pd_current_ua, vdd, wake_us, measure_us=MEASURE_US,
+                  interval_us=INTERVAL_US):
+    """Mean power when the channel wakes, measures and powers down again once every interval.
+
+    The reference pin's current is counted at the supply voltage, since the host's generator runs
+    from the supply, and pd_current_ua already holds both pins."""
     awake_us = wake_us + measure_us
-    return (active_mw * 1e3 * awake_us + pd_current_ua * vdd * (interval_us - awake_us)) / interval_us
+    awake_uw = active_mw * 1e3 + reference_ua * vdd
+    return (awake_uw * awake_us + pd_current_ua * vdd * (interval_us - awake_us)) / interval_us
 
 
 def plot_traces(waves, step_ns=PLOT_STEP_NS):
@@ -133,12 +138,13 @@ def main(argv=None):
     wake_us = waves = None
     try:
         log = (folder / "run.log").read_text(errors="replace")
-        figures = read_figures(log, ["a1_mv", "active_mw", "pd_current_ua"])
+        figures = read_figures(log, ["a1_mv", "active_mw", "reference_ua", "pd_current_ua"])
         waves = read_waves(folder / "waves.txt")
         wake_us, before = wake_time(waves, figures["a1_mv"])
         print(f"level_before_mv = {before * 1e3:.6g}")
         print(f"wake_us = {wake_us:.6g}")
-        print(f"duty_power_uw = {duty_power_uw(figures['active_mw'], figures['pd_current_ua'], vdd, wake_us):.6g}")
+        duty = duty_power_uw(figures["active_mw"], figures["reference_ua"], figures["pd_current_ua"], vdd, wake_us)
+        print(f"duty_power_uw = {duty:.6g}")
     except (ValueError, OSError) as error:
         errors.append(str(error))
         if wake_us is None:

@@ -9,6 +9,9 @@ medlar-pulse modes bench: power-down, wake and a recalibration among dark pulses
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle={256-cells_fired}
 .param idc_start=10u idc_stop=35.5u
 
+* The host sleeps its reference 1 us after pd rises and restarts it as pd falls.
+.param ref_stop={t_pd_rise+1u} ref_start={t_pd_fall}
+
 * The channel's own supply current, without the logic load beside it
 Vchannel vdd vdd_channel 0
 xchannel vdd_channel vss anode ibias clk rst_n pd cal_req hit cal_done cal_fault medlar_channel
@@ -27,7 +30,7 @@ Btrip trip 0 v=(time>{t_residual+1.1u})*v(hit)
 .option klu
 .control
 set num_threads=1
-save v(hit) v(trip) v(cal_done) v(cal_req) v(anode) v(xchannel.shaped) v(xchannel.thr) i(Vchannel)
+save v(hit) v(trip) v(cal_done) v(cal_req) v(anode) v(xchannel.shaped) v(xchannel.thr) i(Vchannel) i(Vibias)
 + v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 stop when v(trip) > 1.2
 tran 0.1n 91.8u 0 20n
@@ -50,26 +53,31 @@ meas tran code_recal find code at=$&at
 * ACTIVE POWER AND A1
 * Ten whole clock periods before the event
 meas tran active_current avg i(Vchannel) from=12.1u to=13.1u
+meas tran active_pin avg i(Vibias) from=12.1u to=13.1u
 let active_mw = active_current*supply*1e3
+let reference_ua = active_pin*1e6
 let from = a1_event - 0.15u
 let to = a1_event - 0.01u
 meas tran baseline avg v(xchannel.shaped) from=$&from to=$&to
 let to = a1_event + 0.3u
 meas tran bottom min v(xchannel.shaped) from=$&a1_event to=$&to
 let a1_mv = (baseline - bottom)*1e3
-print cal_done_us code_active active_mw a1_mv
+print cal_done_us code_active active_mw reference_ua a1_mv
 
 * POWER-DOWN CURRENT
-* The current still falls slowly 20 us after pd rises, so the figure is the later of two 14 us
-* spans before the clock restarts, and the earlier one shows the drift.
+* Supply and reference pin together. The current still falls slowly 20 us after pd rises, so the
+* figure is the later of two 14 us spans before the clock restarts, and the earlier one shows the drift.
 let from = pd_rise + 20u
 let middle = pd_rise + 34u
 let to = pd_rise + 48u
 meas tran pd_early avg i(Vchannel) from=$&from to=$&middle
 meas tran pd_late avg i(Vchannel) from=$&middle to=$&to
-let pd_current_ua = pd_late*1e6
-let pd_early_ua = pd_early*1e6
-print pd_current_ua pd_early_ua
+meas tran pin_early avg i(Vibias) from=$&from to=$&middle
+meas tran pin_late avg i(Vibias) from=$&middle to=$&to
+let pd_current_ua = (pd_late + pin_late)*1e6
+let pd_early_ua = (pd_early + pin_early)*1e6
+let pd_pin_ua = pin_late*1e6
+print pd_current_ua pd_early_ua pd_pin_ua
 
 * RECALIBRATION
 * cal_done must fall after the request and rise again; min and max never fail, so they go first.

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -13,7 +14,8 @@ import modes  # noqa: E402
 VDD = 1.8
 A1_MV = 27.0
 TAU_NS = 500.0
-LOG = "a1_mv = 2.7000000000e+01\nactive_mw = 2.4000000000e+00\npd_current_ua = 1.0000000000e+00\n"
+LOG = ("a1_mv = 2.7000000000e+01\nactive_mw = 2.4000000000e+00\nreference_ua = 2.0000000000e+01\n"
+       "pd_current_ua = 1.0000000000e+00\n")
 
 
 def waves(offset_mv=10.0, code_step_ns=None, end_ns=events.WAKE_EVENTS_NS + 200.0, ripple_mv=5.0, tau_ns=TAU_NS):
@@ -92,8 +94,9 @@ def test_waves_short_of_the_wake_fail():
 
 
 def test_duty_power():
-    # 2.4 mW for 203 us and 1 uA at 1.8 V for the rest of 10 ms
-    assert modes.duty_power_uw(2.4, 1.0, 1.8, 3.0) == pytest.approx((2400.0 * 203.0 + 1.8 * 9797.0) / 10000.0)
+    # 2.4 mW and 20 uA of reference at 1.8 V for 203 us, then 1 uA at 1.8 V for the rest of 10 ms
+    expected = ((2400.0 + 36.0) * 203.0 + 1.8 * 9797.0) / 10000.0
+    assert modes.duty_power_uw(2.4, 20.0, 1.0, 1.8, 3.0) == pytest.approx(expected)
 
 
 def test_figures_take_the_last_value():
@@ -125,7 +128,7 @@ def test_command_prints_figures_and_plot(tmp_path):
     assert "pulses = 16" in lines and "unmatched = 0" in lines
     figures = modes.read_figures(done.stdout, ["wake_us", "duty_power_uw"])
     assert figures["wake_us"] == pytest.approx(1.002, abs=2e-3)
-    assert figures["duty_power_uw"] == pytest.approx(modes.duty_power_uw(2.4, 1.0, VDD, figures["wake_us"]), rel=1e-5)
+    assert figures["duty_power_uw"] == pytest.approx(modes.duty_power_uw(2.4, 20.0, 1.0, VDD, figures["wake_us"]), rel=1e-5)
     plot = np.genfromtxt(tmp_path / "modes_plot.csv", delimiter=",", names=True)
     assert plot.dtype.names == ("time_us",) + modes.PLOT_COLUMNS
 
@@ -152,7 +155,9 @@ def test_command_fails_on_waves_without_header(tmp_path):
     assert done.returncode != 0 and "wake_us = failed" in done.stdout
 
 
-def test_command_fails_on_a_failed_deck_figure(tmp_path):
-    (run_folder(tmp_path) / "run.log").write_text(LOG.replace("pd_current_ua = 1.0000000000e+00", "pd_current_ua = failed"))
+@pytest.mark.parametrize("name", ["pd_current_ua", "reference_ua"])
+def test_command_fails_on_a_failed_deck_figure(tmp_path, name):
+    log = re.sub(rf"(?m)^{name} = .*$", f"{name} = failed", LOG)
+    (run_folder(tmp_path) / "run.log").write_text(log)
     done = command(tmp_path)
     assert done.returncode != 0 and "duty_power_uw = failed" in done.stdout

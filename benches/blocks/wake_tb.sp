@@ -6,6 +6,7 @@ medlar-pulse wake bench: comparator input after power-down, against its level be
 .include ../fixture.spice
 .param vdd=1.8 vdd_start={vdd} ramp_from=1 tramp=1u cpad=3p cells_idle=255 code=35 code_step=35 tstep=1
 .param tpd=6u tdown=20u tafter=10u
+.param ref_stop={tpd+1u} ref_start={tpd+tdown}
 
 * The photoelectron fires well before power-down and sizes A1 for the band.
 Vphoton photon 0 pwl(0 0 3u 0 3.00005u 1 3.0002u 1 3.00025u 0)
