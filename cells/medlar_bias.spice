@@ -52,11 +52,11 @@ XScomp_off i_comp pd vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=
 XSsink_off i_sink pd vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ANODE HOLD
-* The reference current keeps flowing from the host in power-down. It leaves the pin through
-* XRhold, and the anode joins it there, so the sensor keeps its bias within a few tens of mV.
-XShold_pin ibias pd hold vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* In power-down the anode joins a diode-connected lvt device, so dark counts and a flash hold it
+* at 0.17 to 0.36 V (1e6 counts a second) with no current from either pin. The reference pin keeps
+* only XMref, which takes the 20 uA of a host that leaves its reference on.
 XShold_anode anode pd hold vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRhold hold vss vss sky130_fd_pr__res_high_po w=0.35 l=10.8 ; 0.23 V at 20 uA, and 0.26 V at ss_hot
+XMhold hold hold vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1000 nf=50 ad=145 as=150.8 pd=1014.5 ps=1055.08 ; W/L of 2000 for a low level at microamps
 
 * WIRING
 Cwire_ibias ibias vss 10f
