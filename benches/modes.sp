@@ -65,8 +65,9 @@ let a1_mv = (baseline - bottom)*1e3
 print cal_done_us code_active active_mw reference_ua a1_mv
 
 * POWER-DOWN CURRENT
-* Supply and reference pin together. The current still falls slowly 20 us after pd rises, so the
-* figure is the later of two 14 us spans before the clock restarts, and the earlier one shows the drift.
+* Supply and reference pin together, where a current out of the pin is not counted. The current
+* still falls slowly 20 us after pd rises, so the figure is the later of two 14 us spans before the
+* clock restarts, and the earlier one shows the drift.
 let from = pd_rise + 20u
 let middle = pd_rise + 34u
 let to = pd_rise + 48u
@@ -74,8 +75,8 @@ meas tran pd_early avg i(Vchannel) from=$&from to=$&middle
 meas tran pd_late avg i(Vchannel) from=$&middle to=$&to
 meas tran pin_early avg i(Vibias) from=$&from to=$&middle
 meas tran pin_late avg i(Vibias) from=$&middle to=$&to
-let pd_current_ua = (pd_late + pin_late)*1e6
-let pd_early_ua = (pd_early + pin_early)*1e6
+let pd_current_ua = (pd_late + pin_late*(pin_late gt 0))*1e6
+let pd_early_ua = (pd_early + pin_early*(pin_early gt 0))*1e6
 let pd_pin_ua = pin_late*1e6
 print pd_current_ua pd_early_ua pd_pin_ua
 

@@ -29,7 +29,8 @@ Vcal_req cal_req 0 0
 .param ref_stop={tpd+1u}
 
 * The current is averaged over whole clock periods, so the clock buffer's switching is in it.
-* pd_current adds the current into the reference pin to the supply's.
+* pd_current adds the current into the reference pin to the supply's. A current out of the pin, into
+* the host's Rref while the pin discharges, is not counted against it.
 .csparam entry={tpd} window_end={tpd+100u} max_step={max_step}
 .option klu
 .control
@@ -48,8 +49,8 @@ meas tran anode_peak max v(anode) from=$&entry to=$&window_end
 let active_ua = -active_current*1e6
 let pd_supply_ua = -supply_current*1e6
 let pd_pin_ua = pin_current*1e6
-let pd_current_ua = pd_supply_ua + pd_pin_ua
-let clock_stopped_ua = (stopped_pin_current - stopped_current)*1e6
+let pd_current_ua = pd_supply_ua + pd_pin_ua*(pd_pin_ua gt 0)
+let clock_stopped_ua = -stopped_current*1e6 + stopped_pin_current*1e6*(stopped_pin_current gt 0)
 let pin_held_ua = stopped_pin_current*1e6
 let pin_held_v = pin_held
 let anode_active_v = anode_active
