@@ -7,7 +7,7 @@ medlar-pulse modes bench: power-down, wake and a recalibration among dark pulses
 .include host_modes.spice
 .option reltol=1e-3
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle={256-cells_fired}
-.param idc_start=10u idc_stop=35.5u
+.param idc_start=10u idc_stop=35.5u max_step=100n
 
 * The host sleeps its reference 1 us after pd rises and restarts it as pd falls.
 .param ref_stop={t_pd_rise+1u} ref_start={t_pd_fall}
@@ -26,14 +26,14 @@ Cfault cal_fault vss 1p
 Iramp 0 anode pwl(0 0 {t_residual+0.3u} 0 {t_residual+1.1u} {idc_start} {t_residual+4.1u} {idc_stop})
 Btrip trip 0 v=(time>{t_residual+1.1u})*v(hit)
 
-.csparam supply={vdd} pd_rise={t_pd_rise} pd_fall={t_pd_fall} request={t_request} a1_event={t_a1} residual={t_residual}
+.csparam max_step={max_step} supply={vdd} pd_rise={t_pd_rise} pd_fall={t_pd_fall} request={t_request} a1_event={t_a1} residual={t_residual}
 .option klu
 .control
 set num_threads=1
 save v(hit) v(trip) v(cal_done) v(cal_req) v(anode) v(xchannel.shaped) v(xchannel.thr) i(Vchannel) i(Vibias)
 + v(xchannel.d0) v(xchannel.d1) v(xchannel.d2) v(xchannel.d3) v(xchannel.d4) v(xchannel.d5)
 stop when v(trip) > 1.2
-tran 0.1n 91.8u 0 20n
+tran 0.1n 91.8u 0 $&max_step
 let half = supply/2
 meas tran t_cal_done when v(cal_done)=$&half rise=1
 let cal_done_us = t_cal_done*1e6
