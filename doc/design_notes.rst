@@ -1869,6 +1869,258 @@ Run time of the pdown bench
   tail after entry; pd_anode is unchanged (0.4592 V at tt, 0.4961 V at ss_hot, 0.4332 V at ff_hot).
   The runs took 197 to 253 s with eight runs on the machine.
 
+Power-down without the reference current
+----------------------------------------
+
+- Seen in the fourth review (finding E3): in power-down the host's 20 uA kept flowing into ibias
+  and out through XShold_pin and XRhold, which held the anode. pd_current read the supply alone,
+  so the channel took about 20 uA from the system against the 2 uA limit, and duty_power left
+  out about 36 uW. A wearable host sleeps its reference generator with the channel, and no bench
+  ran that case.
+- Cause: the anode hold was built on the reference current, and the benches measured only vdd.
+
+Benches
+~~~~~~~
+
+The fixture's Iref is now a PWL that stops at ref_stop and returns at ref_start with 10 ns edges,
+through Rref and Cref as before. The defaults (1 s and 2 s) never stop it, so the other benches
+keep their reference: the pulse bench at tt read one_pe_snr 61.117, snr_thr 56.723 and A1
+27.776 mV on commit d21a371 and on commit 1370ac1, which has the new fixture and the old circuit.
+A 0 V source, Vibias, sits between the host's network and the pin.
+
+- The pdown bench stops the reference 1 us after pd rises. ``--at ref_stop=1`` leaves it on.
+- The modes bench stops it 1 us after pd rises and restarts it as pd falls, so wake_time counts
+  from the restart.
+- pd_current is the current into vdd plus the current into ibias. While the pin discharges, a few
+  nA leave it into the host's 10 MOhm. That current is not taken by the channel, so it is not
+  counted.
+- duty_power counts the reference pin at the supply voltage, because the host's generator runs
+  from the supply: 20 uA on top of the active power, and both pins in the power-down share.
+- The wake testbench (``benches/blocks/wake_tb.sp``) stops and restarts the reference with pd.
+
+Attempts
+~~~~~~~~
+
+1. The old circuit with the reference stopped (commit 1370ac1, ``signoff sim
+   signoff/medlar.toml pdown --corner tt``, drawn blocks extracted): pd_current 0.242 uA, the
+   anode held at 0.018 V, so XRhold alone (11.5 kOhm) sinks the dark current at a few tens of mV.
+   The highest anode level was 0.309 V, its active level at entry, and the flash stayed under
+   it. The fourth review ran the modes bench on this circuit with the reference stopped and woke in
+   2.75 us at tt and 2.95 us at ss_cold. Every row is met, but the sensor sees 0.29 V (about 5%)
+   more excess bias for the whole power-down, the input stage must lift 18 pC onto the anode at
+   each wake, and a host that leaves its reference on still holds the anode through XRhold at
+   0.23 V. We did not keep it.
+2. Sizing of a clamp that conducts only as the anode rises. The sensor model with the pdown
+   photon schedule and one hold element at the anode, no channel, was run by hand in ngspice at
+   the five corners (scratch decks, not in the project):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Hold element
+        - Held level (V)
+        - Highest level (V)
+      * - XRhold alone, 11.5 kOhm
+        - 0.016 to 0.021
+        - 0.233 to 0.250
+      * - nfet_01v8_lvt diode, W = 20, L = 1
+        - 0.35 to 0.47
+        - 0.53 to 0.64
+      * - nfet_01v8_lvt diode, W = 100, L = 1
+        - 0.28 to 0.42
+        - 0.45 to 0.57
+      * - nfet_01v8_lvt diode, W = 400, L = 0.5
+        - 0.21 to 0.38
+        - 0.38 to 0.52
+      * - nfet_01v8_lvt diode, W = 1000, L = 0.5
+        - 0.17 to 0.36
+        - 0.34 to 0.49
+      * - 100 kOhm beside the W = 100, L = 1 diode
+        - 0.13 to 0.16
+        - 0.37 to 0.41
+
+   The diode's level falls with temperature and rises by its subthreshold slope for each decade
+   of dark current, so ss_cold is the high corner. We took W/L = 2000, which keeps the flash at
+   ss_cold 0.1 V under the 0.6 V limit. A level from a sub-microamp divider was not tried,
+   because its source resistance of hundreds of kOhm would move it by tenths of a volt with the
+   1.4 uA of dark current.
+3. Taken (commit 30ac73c): XMhold, a diode-connected nfet_01v8_lvt of W = 1000 um and L = 0.5 um
+   (50 fingers), is joined to the anode through XShold_anode in power-down. XShold_pin and XRhold
+   are gone, so the pin keeps only XMref. Nothing flows from either pin to hold the anode, and the
+   held level lies between 0.13 V under and 0.03 V over the active level, so the excess bias
+   stays within about 2% of its 6 V.
+
+Runs of ``signoff sim signoff/medlar.toml pdown --corner tt`` and ``--corner
+ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit 80c3e13, drawn blocks extracted, reference stopped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd_current (uA)
+     - Clock stopped (uA)
+     - pd_anode (V)
+     - Anode held (V)
+     - Anode active (V)
+   * - tt
+     - 0.237
+     - 0.011
+     - 0.427
+     - 0.270
+     - 0.308
+   * - ss_cold
+     - 0.208
+     - 0.009
+     - 0.505
+     - 0.351
+     - 0.320
+   * - ss_hot
+     - 0.234
+     - 0.013
+     - 0.389
+     - 0.216
+     - 0.344
+   * - ff_cold
+     - 0.285
+     - 0.010
+     - 0.448
+     - 0.306
+     - 0.274
+   * - ff_hot
+     - 0.493
+     - 0.111
+     - 0.339
+     - 0.170
+     - 0.293
+
+The pin gave 4 to 13 nA to the host's resistor in the current window and under 1.1 nA once the
+clock had stopped (pin at 18 to 30 mV). The pin takes no current in power-down.
+
+Runs of ``signoff sim signoff/medlar.toml modes --corner tt --at max_step=100n`` on commit 80c3e13
+(the default of commit 617a14e) and ``--corner ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit
+5fb8119, drawn blocks extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - wake_us (max 5)
+     - 2.71
+     - 2.90
+     - 2.88
+     - 2.43
+     - 2.53
+   * - pulses, unmatched
+     - 16, 0
+     - 16, 0
+     - 16, 0
+     - 16, 0
+     - 16, 0
+   * - recal_us (max 10)
+     - 5.78
+     - 5.78
+     - 5.38
+     - 5.78
+     - 5.38
+   * - residual_pct (max 10)
+     - 3.88
+     - 5.28
+     - 5.67
+     - 3.98
+     - 4.15
+   * - duty_power_uw
+     - 49.1
+     - 42.5
+     - 43.6
+     - 54.8
+     - 56.7
+   * - active_mw, reference_ua
+     - 2.384, 19.93
+     - 2.062, 19.92
+     - 2.116, 19.93
+     - 2.664, 19.93
+     - 2.722, 19.93
+   * - pd_current_ua (pd_early_ua)
+     - 0.014 (0.020)
+     - 0.010 (0.017)
+     - 0.022 (0.029)
+     - 0.013 (0.020)
+     - 0.375 (0.383)
+
+The modes bench has no dark counts in power-down, so the anode sits where the tail left it at
+entry, a few tens of mV, and every wake starts from the lowest hold. The wake at tt rose from
+2.687 us (commit d21a371, reference on) to 2.708 us. The reference adds 36 uW to the active share,
+0.7 uW of duty_power. In active mode the off XShold_anode leaks 40 pA from the anode at ff_hot,
+as before, and XShold_pin's 90 pA from the pin is gone (operating points of the switch and the
+diode by hand, scratch deck). At tt on commit 5fb8119 against commit d21a371, the pulse bench read
+one_pe_snr 61.123 against 61.117 and snr_thr 56.729 against 56.723, the loop bench 71.832 and
+60.640 deg in both, and the power bench 2.3835 mW in both.
+
+The wake testbench, run with ``signoff sim`` through a scratch configuration that lists the deck
+and the drawn blocks' extracted netlists (commit 5fb8119), woke in 2.68 us at tt, 2.87 us at
+ss_cold, 2.84 us at ss_hot, 2.40 us at ff_cold and 2.50 us at ff_hot after 20 us of power-down,
+against 2.66 to 2.86 us with the reference on (commit 92c4b3b). Without dark counts its anode
+sat within 0.5 mV of 0 V at the end of power-down.
+
+A host that leaves its reference on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/medlar.toml pdown --corner tt,ss_cold,ff_hot -j 1 --at ref_stop=1`` on
+commit 5fb8119: the pin stays at 0.728 V at tt, 0.758 V at ss_cold and 0.695 V at ff_hot, and
+19.93 uA flow into it (the rest goes to the host's 10 MOhm). The only path from the pin is XMref to
+vss, as in operation. The anode is held as with the reference stopped (0.2703 V at tt, highest
+0.4273 V), and pd_current reads 20.16 uA at tt and 20.43 uA at ff_hot, which misses the row, as it
+must.
+
+Run time of the power-down benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One tt run alone, CPU seconds (user and sys) from ``time``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - d21a371
+     - After
+   * - pdown
+     - 212
+     - 205 (80c3e13)
+   * - modes
+     - 413
+     - 412 (80c3e13 at 100 ns), 419 at 20 ns
+
+Almost none of the time is where nothing moves. The pdown run at tt takes 32,526 time points.
+The 80 dark counts from 12 to 89 us hold 21,589 of them, about 200 within 10 ns of each
+avalanche, whose 1 Ohm switches and 1 kOhm diode branch need sub-nanosecond steps. The 20 clock
+cycles of the current window hold 4,640. The modes run takes 53,090 points, 1,100 to 1,300 a
+microsecond wherever the clock runs, because the steps grow only by about 10% a step for 50 ns
+after each edge. The 50 us of power-down take about 2,500 points.
+
+- The modes bench's largest step is now 100 ns, which only the power-down span follows: 412
+  against 419 CPU-s, with every figure equal except residual_pct, 3.882 against 3.893 (tt,
+  commit 80c3e13 with and without ``--at max_step=100n``).
+- ``set xtrtol=7`` in the control block restores ngspice's trtol of 7, which it drops to 1 when
+  the deck holds XSPICE devices. In scratch copies of the tt decks of commit d21a371 the pdown
+  run took 86 s against 175 s, with pd_anode within 0.1 mV and pd_current 0.2549 against
+  0.2375 uA (+7%, 0.2449 uA with xtrtol=3). The modes run took 174 s against 410 s, but A1 fell
+  from 27.64 to 27.34 mV (the coarser steps miss the peak at 12 ns), residual_pct moved from 3.91
+  to 3.45, and the log held 13 lines "Error: time reversal ... in Icarus Shim VPI", because the
+  logic cannot step back when ngspice rejects a step. A breakpoint grid of 0.5 ns through both A1
+  peaks left the time reversals. A 0.1 ns grid over 5 ns after each edge of the pdown current
+  window brought pd_current back to 0.2356 uA but took 11,081 points to 13 us against 7,124 at
+  trtol 1. Not kept.
+- Firing the dark counts of the pdown bench in 14 reused cells (each idle for 2 us or more
+  between firings) in place of 108 instances left 32,365 points and no gain in time. Not kept.
+
+The pdown bench is bound by its dark counts and the modes bench by its clocked spans. Both are
+the rows' physics, so the CPU time of CI is not helped here beyond the 7 s above.
+
 CI run time with the modes
 --------------------------
 
