@@ -2064,7 +2064,7 @@ one_pe_snr 61.123 against 61.117 and snr_thr 56.729 against 56.723, the loop ben
 The wake testbench, run with ``signoff sim`` through a scratch configuration that lists the deck
 and the drawn blocks' extracted netlists (commit 5fb8119), woke in 2.68 us at tt, 2.87 us at
 ss_cold, 2.84 us at ss_hot, 2.40 us at ff_cold and 2.50 us at ff_hot after 20 us of power-down,
-against 2.66 to 2.86 us with the reference on (commit 92c4b3b). Without dark counts its anode
+against 2.40 to 2.86 us with the reference on (commit 92c4b3b). Without dark counts its anode
 sat within 0.5 mV of 0 V at the end of power-down.
 
 A host that leaves its reference on
