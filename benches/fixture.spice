@@ -12,7 +12,7 @@ Rground ground_source ground_package 0.5
 Lground ground_package vss 1n
 
 * REFERENCE CURRENT
-* A host may sleep its reference generator: the current stops at ref_stop and returns at
+* A host may sleep its reference generator. The current then stops at ref_stop and returns at
 * ref_start, with 10 ns edges. The defaults never stop it. A deck that sets them must do so
 * after including this file, because the last .param of a name wins.
 .param ref_stop=1 ref_start=2
