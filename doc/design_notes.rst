@@ -2059,7 +2059,11 @@ entry, a few tens of mV, and every wake starts from the lowest hold. The wake at
 as before, and XShold_pin's 90 pA from the pin is gone (operating points of the switch and the
 diode by hand, scratch deck). At tt on commit 5fb8119 against commit d21a371, the pulse bench read
 one_pe_snr 61.123 against 61.117 and snr_thr 56.729 against 56.723, the loop bench 71.832 and
-60.640 deg in both, and the power bench 2.3835 mW in both.
+60.640 deg in both, and the power bench 2.3835 mW in both. The model bench read model_a1 1.737%
+against 1.820%, from a transistor A1 of 27.510 against 27.533 mV, and a comparator delay of
+8.72 against 8.59 ns, with model_peaks and model_count_ratio equal. The new fixture alone (commit
+1370ac1) left every model figure equal, so these shifts come from the hold path, and they are of
+the size of the sampled peak's spread with the time step.
 
 The wake testbench, run with ``signoff sim`` through a scratch configuration that lists the deck
 and the drawn blocks' extracted netlists (commit 5fb8119), woke in 2.68 us at tt, 2.87 us at
