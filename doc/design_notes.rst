@@ -2062,8 +2062,9 @@ one_pe_snr 61.123 against 61.117 and snr_thr 56.729 against 56.723, the loop ben
 60.640 deg in both, and the power bench 2.3835 mW in both. The model bench read model_a1 1.737%
 against 1.820%, from a transistor A1 of 27.510 against 27.533 mV, and a comparator delay of
 8.72 against 8.59 ns, with model_peaks and model_count_ratio equal. The new fixture alone (commit
-1370ac1) left every model figure equal, so these shifts come from the hold path, and they are of
-the size of the sampled peak's spread with the time step.
+1370ac1) left every model figure equal, so these shifts come from the hold path. Both are small
+against the spread of a sampled peak with the time step (A1 moved by 1% between 2 and 10 ns in
+the modes bench, and the steps near a peak are about 0.7 ns).
 
 The wake testbench, run with ``signoff sim`` through a scratch configuration that lists the deck
 and the drawn blocks' extracted netlists (commit 5fb8119), woke in 2.68 us at tt, 2.87 us at
