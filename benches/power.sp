@@ -15,14 +15,18 @@ Cdone cal_done vss 1p
 Cfault cal_fault vss 1p
 
 * The average runs over whole clock periods after cal_done, so the logic's own switching is in it.
+* The reference pin's 20 uA is counted at the supply, from which the host's generator runs.
 .csparam supply={vdd} trelease={trel}
 .option klu
 .control
 set num_threads=1
-save i(Vsupply)
+save i(Vsupply) i(Vibias)
 tran 0.1n 10.5u 0 2n
 meas tran supply_current avg i(Vsupply) from=9.5u to=10.5u
-let power_mw = -supply_current*supply*1e3
-print power_mw
+meas tran pin_current avg i(Vibias) from=9.5u to=10.5u
+let supply_mw = -supply_current*supply*1e3
+let pin_mw = pin_current*supply*1e3
+let power_mw = supply_mw + pin_mw
+print supply_mw pin_mw power_mw
 .endc
 .end
