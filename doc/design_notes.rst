@@ -1336,6 +1336,25 @@ Uncalibrated error from a no-mismatch run
   the run's trip error, its code and its DAC step. The no-mismatch run at tt gave code 28, the
   code of the nominal run, in 87 s.
 
+Uncalibrated error from a fixed code
+------------------------------------
+
+- Seen in the fourth review (E2): the calres deck started ``benches/calres_typical.py --start``
+  from a ``shell`` line, which forked a detached ngspice run of the deck without mismatch. That
+  run wrote its code into a locked file in the run root, and every sample of the corner read it.
+  The benches shared a result, and the forked run was a ninth worker on eight cores that
+  signoff did not count.
+- Fix: the fork, the lock, the shared file and the post script are removed. The deck holds one
+  constant, code_typical, the code that this bench calibrates at tt with no mismatch, which is
+  what a channel without calibration would be trimmed to. Each run moves its own trip error to
+  that code by its own DAC step (uncal_mv = error_mv - (code_typical - code) lsb_mv) and prints
+  uncal_pct, so the figure uses the same code for every corner and sample. The row
+  calres_typical_code (tt, no mismatch) holds the calibrated code within one code of the
+  constant, so the constant cannot go stale again as D4's did.
+- ``tests/test_benches.py`` fails on any deck that hands a command to the shell. The calres deck
+  of commit d21a371 fails it at its line 47, and ``tests/cases/forking_deck.sp`` is its planted
+  case.
+
 Slow ramp bench read no supply
 ------------------------------
 
