@@ -18,7 +18,7 @@ module medlar_cal #(
   localparam int         COUNT_BITS      = $clog2(LONGEST_WAIT);
   localparam logic [5:0] PARK_OFFSET     = 6'd8;
   localparam logic [5:0] MARGIN          = 6'd9;  // 8 to 9 codes under the trip, half a photoelectron at tt
-  localparam logic [2:0] LAST_SINGLE     = 3'd3;  // bits 5 to 3 take one vote each at power-up
+  localparam logic [2:0] LAST_PHASE      = 3'd7;  // decision on the third vote
 
   typedef enum logic [2:0] {
     SETTLE,
@@ -32,10 +32,8 @@ module medlar_cal #(
 
   state_t                state;
   logic [COUNT_BITS-1:0] count;  // settle or wake cycles left
-  logic [1:0]            phase;  // 0 park, 1 trial, 2 and 3 wait for the synchroniser
+  logic [2:0]            phase;  // edges into the bit under test
   logic [2:0]            bit_index;
-  logic [1:0]            vote_count;
-  logic [1:0]            misses;
   logic [5:0]            trip;   // decided bits, the bit under test and below are zero
   logic                  done;   // cal_done before the power-down gate
   logic [5:0]            kept;   // last calibrated code, 0 before the first
@@ -44,21 +42,45 @@ module medlar_cal #(
   logic                  pending;
   logic                  hit_meta;
   logic                  hit_sync;
+  logic                  pd_caught;
+  logic                  pd_armed;
   logic                  pd_meta;
   logic                  pd_sync;
   logic                  req_last;
+
+  // PD CAPTURE
+  // pd sets pd_caught at once, so a pulse between clock edges still reaches the synchroniser,
+  // and pd_caught is cleared only once pd_sync has seen it. A pulse that ends while pd_sync is
+  // high falls inside the sleep that pd_sync causes. The synthesis front end takes one
+  // asynchronous control a flop, so pd_caught has no reset. pd_armed keeps it out until the
+  // first edge after reset, which clears it unless pd is high, and a pulse before that edge
+  // falls inside the settle wait of the power-up search.
+  logic pd_set;
+  logic pd_next;
+
+  assign pd_set  = pd && rst_n;
+  assign pd_next = pd || (pd_caught && pd_armed && !pd_sync);
+
+  always_ff @(posedge clk or posedge pd_set) begin
+    if (pd_set)
+      pd_caught <= 1'b1;
+    else
+      pd_caught <= pd_next;
+  end
 
   // SYNCHRONISERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hit_meta <= 1'b0;
       hit_sync <= 1'b0;
+      pd_armed <= 1'b0;
       pd_meta  <= 1'b0;
       pd_sync  <= 1'b0;
     end else begin
       hit_meta <= hit;
       hit_sync <= hit_meta;
-      pd_meta  <= pd;
+      pd_armed <= 1'b1;
+      pd_meta  <= pd_next;
       pd_sync  <= pd_meta;
     end
   end
@@ -85,23 +107,22 @@ module medlar_cal #(
     return (trial >= PARK_OFFSET) ? trial - PARK_OFFSET : 6'd0;
   endfunction
 
-  // VOTE RULES
-  // At power-up a bit below LAST_SINGLE takes the majority of three votes. A recalibration
-  // runs among dark pulses, which only add hits: a bit reads hit after three hits, and the
-  // first miss decides it.
+  // VOTE RULE
+  // Every search may run among dark pulses, which only add hits. A bit reads hit after three
+  // hits, and its first miss decides it. The votes overlap: a trial is set on phases 0, 2 and 4,
+  // sampled by hit_meta one edge later, when the DAC is parked again, and read from hit_sync on
+  // phases 3, 5 and 7. A bit costs 4, 6 or 8 cycles.
   logic [5:0] trial;
   logic       miss;
-  logic       majority_vote;
-  logic       last_vote;
-  logic       bit_value;
+  logic       decision;
+  logic       bit_over;
   logic [5:0] next_trip;
 
-  assign trial         = trial_of(trip, bit_index);
-  assign miss          = !hit_sync;
-  assign majority_vote = !recal && (bit_index < LAST_SINGLE);
-  assign last_vote     = recal ? (miss || vote_count == 2'd2) : (!majority_vote || vote_count == 2'd2);
-  assign bit_value     = majority_vote ? ((misses + miss) >= 2) : miss;
-  assign next_trip     = trip | ({5'd0, bit_value} << bit_index);
+  assign trial     = trial_of(trip, bit_index);
+  assign miss      = !hit_sync;
+  assign decision  = phase[0] && (phase != 3'd1);
+  assign bit_over  = decision && (miss || phase == LAST_PHASE);
+  assign next_trip = trip | ({5'd0, miss} << bit_index);
 
   // MODE CHANGES
   logic wake_over;
@@ -117,8 +138,6 @@ module medlar_cal #(
       count      <= COUNT_BITS'(SETTLE_CYCLES - 1);
       phase      <= '0;
       bit_index  <= 3'd5;
-      vote_count <= '0;
-      misses     <= '0;
       trip       <= '0;
       code       <= '0;
       done       <= 1'b0;
@@ -130,27 +149,23 @@ module medlar_cal #(
     end else if (pd_sync && state != SLEEP) begin
       // Everything for the power-down is set on this edge, because the clock may stop soon
       // after. A search is dropped, and an interrupted recalibration waits for the wake.
-      state      <= SLEEP;
-      code       <= kept;
-      done       <= 1'b0;
-      pending    <= pending || request || recal;
-      recal      <= 1'b0;
-      bit_index  <= 3'd5;
-      vote_count <= '0;
-      misses     <= '0;
-      trip       <= '0;
+      state     <= SLEEP;
+      code      <= kept;
+      done      <= 1'b0;
+      pending   <= pending || request || recal;
+      recal     <= 1'b0;
+      bit_index <= 3'd5;
+      trip      <= '0;
     end else if (recalibrate) begin
       // The request edge already parks the DAC, so it is the first of the settle cycles.
-      state      <= SETTLE;
-      count      <= COUNT_BITS'(RESETTLE_CYCLES - 2);
-      code       <= park_of(trial_of(6'd0, 3'd5));
-      done       <= 1'b0;
-      recal      <= 1'b1;
-      pending    <= 1'b0;
-      bit_index  <= 3'd5;
-      vote_count <= '0;
-      misses     <= '0;
-      trip       <= '0;
+      state     <= SETTLE;
+      count     <= COUNT_BITS'(RESETTLE_CYCLES - 2);
+      code      <= park_of(trial_of(6'd0, 3'd5));
+      done      <= 1'b0;
+      recal     <= 1'b1;
+      pending   <= 1'b0;
+      bit_index <= 3'd5;
+      trip      <= '0;
     end else begin
       case (state)
         // Park for the first trial during the wait, so thr has long settled from the
@@ -166,27 +181,20 @@ module medlar_cal #(
         end
 
         VOTE: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd0)
-            code <= trial;
-
-          // The decision edge is also the park edge of the next vote.
-          if (phase == 2'd3) begin
-            if (!last_vote) begin
-              vote_count <= vote_count + 2'd1;
-              misses     <= misses + {1'b0, miss};
-              code       <= park_of(trial);
+          phase <= phase + 3'd1;
+          if (bit_over) begin
+            trip <= next_trip;
+            phase <= '0;
+            if (bit_index == 3'd0) begin
+              state <= APPLY;
             end else begin
-              trip       <= next_trip;
-              vote_count <= '0;
-              misses     <= '0;
-              if (bit_index == 3'd0) begin
-                state <= APPLY;
-              end else begin
-                bit_index <= bit_index - 3'd1;
-                code      <= park_of(trial_of(next_trip, bit_index - 3'd1));
-              end
+              bit_index <= bit_index - 3'd1;
+              code      <= park_of(trial_of(next_trip, bit_index - 3'd1));
             end
+          end else if (phase == 3'd1 || phase == 3'd3) begin
+            code <= park_of(trial);
+          end else if (!phase[0]) begin
+            code <= trial;
           end
         end
 
@@ -234,8 +242,9 @@ module medlar_cal #(
   end
 
   // POWER-DOWN GATE
-  // cal_done follows pd itself rather than its synchronised copy, so the hit pin is blanked
-  // from the moment the analog side starts to power down.
-  assign cal_done = done && !pd;
+  // cal_done follows pd itself, so the hit pin is blanked from the moment the analog side
+  // starts to power down, and stays low through pd_caught and pd_sync until the state machine
+  // has taken the power-down, however short the pulse.
+  assign cal_done = done && !pd && !pd_caught && !pd_sync;
 
 endmodule

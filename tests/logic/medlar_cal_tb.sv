@@ -6,8 +6,8 @@ module medlar_cal_tb;
   localparam int NEVER         = 64;   // trip code of a comparator that never fires
   localparam int HYSTERESIS    = 3;    // codes, about 0.2 A1
   localparam int SETTLE_CYCLES = 30;
-  localparam int VOTES         = 12;
-  localparam int CAL_CYCLES    = 80;
+  localparam int VOTES         = 18;   // three a bit at most, bit 5 first
+  localparam int CAL_CYCLES    = 80;   // longest power-up search, trips 0 and 1
   localparam int MARGIN        = 9;
   localparam int FIRST_TRIAL   = SETTLE_CYCLES + 1;
   localparam int WAKE_CYCLES   = 30;
@@ -45,7 +45,6 @@ module medlar_cal_tb;
   bit         monitor_on = 1'b0;
   int         edges = 0;
   int         seed = 7;                // fixed, so every run flips the same votes
-  int         measured_cycles = -1;
 
   medlar_cal dut (
     .clk      (clk),
@@ -106,23 +105,22 @@ module medlar_cal_tb;
   // EDGE COUNT AND INJECTED ERRORS
   // The first synchroniser flop must sample the trial answer exactly one edge after the
   // trial edge. A flipped vote is wrong at that edge, a decoy is wrong at every other edge.
+  int case_samples[VOTES];             // sample edge of each vote of a run_case, 0 if not taken
+
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       edges      <= 0;
       flip       <= 1'b0;
       decoy_flip <= 1'b0;
     end else begin
-      edges <= edges + 1;
-      for (int vote = 0; vote < VOTES; vote++) begin
-        if (edges + 1 == FIRST_TRIAL + 4 * vote && flip_votes[vote])
-          flip <= 1'b1;
-        if (edges + 1 == FIRST_TRIAL + 4 * vote + 1) begin
-          flip       <= 1'b0;
-          decoy_flip <= decoy;
-        end
-        if (edges + 1 == FIRST_TRIAL + 4 * vote + 3)
+      edges      <= edges + 1;
+      flip       <= 1'b0;
+      decoy_flip <= decoy;
+      for (int vote = 0; vote < VOTES; vote++)
+        if (case_samples[vote] == edges + 2) begin
+          flip       <= flip_votes[vote];
           decoy_flip <= 1'b0;
-      end
+        end
     end
   end
 
@@ -142,50 +140,81 @@ module medlar_cal_tb;
     return (trial >= 8) ? trial - 8 : 0;
   endfunction
 
-  logic [5:0] schedule[0:CAL_CYCLES];  // expected code after each edge from reset release
-
-  // Runs the search against the comparator model and fills the schedule.
-  function automatic int search(input int trip_code);
-    int   decided = 0;
-    int   vote = 0;
-    logic state = 1'b0;
-
-    for (int edge_index = 1; edge_index <= CAL_CYCLES; edge_index++)
-      schedule[edge_index] = park_of(31);
-
-    for (int index = 5; index >= 0; index--) begin
-      int trial  = decided | ((1 << index) - 1);
-      int votes  = (index >= 3) ? 1 : 3;
-      int misses = 0;
-      for (int repeat_index = 0; repeat_index < votes; repeat_index++) begin
-        int park_edge = SETTLE_CYCLES + 4 * vote;
-        for (int step = 0; step < 4; step++) begin
-          schedule[park_edge + step] = (step == 0) ? park_of(trial) : trial;
-        end
-        if (park_of(trial) >= trip_code)
-          state = 1'b1;
-        else if (park_of(trial) < trip_code - HYSTERESIS)
-          state = 1'b0;
-        if (trial >= trip_code)
-          state = 1'b1;
-        else if (trial < trip_code - HYSTERESIS)
-          state = 1'b0;
-        misses += !state;
-        vote++;
-      end
-      if (2 * misses > votes)
-        decided |= 1 << index;
-    end
-
-    schedule[CAL_CYCLES - 2] = schedule[CAL_CYCLES - 3];
-    return decided;
+  function automatic logic compare(input logic state, input int level, input int trip_code);
+    if (level >= trip_code)
+      return 1'b1;
+    if (level < trip_code - HYSTERESIS)
+      return 1'b0;
+    return state;
   endfunction
 
-  // Expected {cal_fault, code} for a trip code.
-  function automatic logic [6:0] reference(input int trip_code);
-    int found = search(trip_code);
-    int final_code = (found >= MARGIN) ? found - MARGIN : 0;
-    return {(found == 63) || (found < MARGIN), 6'(final_code)};
+  logic [5:0] plan[0:CAL_CYCLES];      // expected code after each edge of a search
+  int         plan_samples[VOTES];     // edge that samples each vote, 0 if not taken
+  logic [6:0] plan_result;             // {cal_fault, code}
+
+  // Runs a search against the comparator model, with its first trial on edge first_trial and
+  // the votes in flips read wrong. A bit sets its trial on phases 0, 2 and 4 and parks on 1 and
+  // 3; after its last vote the codes run on to the decision edge. Returns the edge that raises
+  // cal_done.
+  function automatic int plan_search(input int trip_code, input logic [VOTES-1:0] flips,
+                                     input int first_trial);
+    int   decided = 0;
+    int   start = first_trial;
+    int   final_code;
+    logic state = 1'b0;
+
+    foreach (plan_samples[vote])
+      plan_samples[vote] = 0;
+
+    for (int index = 5; index >= 0; index--) begin
+      int trial = decided | ((1 << index) - 1);
+      int park = park_of(trial);
+      int votes = 0;
+      int phase = 0;
+      bit voting = 1'b1;
+      bit read_miss = 1'b0;
+
+      state = compare(state, park, trip_code);
+      while (voting || phase <= 2 * votes) begin
+        int level = (phase % 2 == 1 && phase < 4) ? park : trial;
+        plan[start + phase] = level;
+        state = compare(state, level, trip_code);
+        if (voting && phase % 2 == 0) begin
+          int vote = 3 * (5 - index) + votes;
+          read_miss = !(state ^ flips[vote]);
+          plan_samples[vote] = start + phase + 1;
+          votes++;
+          voting = !read_miss && votes < 3;
+        end
+        phase++;
+      end
+
+      if (read_miss)
+        decided |= 1 << index;
+      plan[start + phase] = (index > 0) ? park_of(decided | ((1 << (index - 1)) - 1)) : trial;
+      start += phase + 1;
+    end
+
+    final_code      = (decided >= MARGIN) ? decided - MARGIN : 0;
+    plan[start]     = final_code;
+    plan[start + 1] = final_code;
+    plan_result     = {(decided == 63) || (decided < MARGIN), 6'(final_code)};
+    return start + 1;
+  endfunction
+
+  // Power-up search, counted from reset release.
+  function automatic int plan_powerup(input int trip_code, input logic [VOTES-1:0] flips);
+    plan[0] = '0;
+    for (int edge_index = 1; edge_index < FIRST_TRIAL; edge_index++)
+      plan[edge_index] = FIRST_PARK;
+    return plan_search(trip_code, flips, FIRST_TRIAL);
+  endfunction
+
+  // Recalibration, counted from the request edge.
+  function automatic int plan_recalibration(input int trip_code);
+    for (int edge_index = 0; edge_index < 4; edge_index++)
+      plan[edge_index] = FIRST_PARK;
+    return plan_search(trip_code, '0, 4);
   endfunction
 
   // CASE RUNNER
@@ -196,8 +225,14 @@ module medlar_cal_tb;
                trip, period, answer_delay, flip_votes, decoy, what);
   endtask
 
+  int powerup_shortest = 1000;
+  int powerup_longest = 0;
+  int clean_shortest = 1000;           // searches that leave cal_fault low
+  int clean_longest = 0;
+
   task automatic run_case(input int trip_code, input logic [VOTES-1:0] flips);
     logic [6:0] expected;
+    int   length;
     int   ok = 1;
 
     cases++;
@@ -212,29 +247,34 @@ module medlar_cal_tb;
     trip       = trip_code;
     flip_votes = flips;
     held       = 1'b0;
+    length     = plan_powerup(trip_code, flips);
+    expected   = plan_result;
+    foreach (case_samples[vote])
+      case_samples[vote] = plan_samples[vote];
     repeat (3) @(posedge clk);
     #(period / 3.0);
     rst_n = 1'b1;
 
-    expected = reference(trip_code);
-    schedule[CAL_CYCLES - 1] = expected[5:0];
-    schedule[CAL_CYCLES]     = expected[5:0];
-    for (int edge_index = 1; edge_index <= CAL_CYCLES; edge_index++) begin
+    for (int edge_index = 1; edge_index <= length; edge_index++) begin
       @(posedge clk);
       #1;
-      if (code !== schedule[edge_index]) begin
+      if (code !== plan[edge_index]) begin
         if (ok)
           fail($sformatf("edge %0d: code %0d, expected %0d", edge_index, code,
-                         schedule[edge_index]));
+                         plan[edge_index]));
         ok = 0;
       end
-      if (cal_done !== (edge_index == CAL_CYCLES)) begin
+      if (cal_done !== (edge_index == length)) begin
         if (ok)
           fail($sformatf("edge %0d: cal_done=%b", edge_index, cal_done));
         ok = 0;
       end
-      if (cal_done === 1'b1 && measured_cycles < 0)
-        measured_cycles = edge_index;
+    end
+    powerup_shortest = (length < powerup_shortest) ? length : powerup_shortest;
+    powerup_longest  = (length > powerup_longest) ? length : powerup_longest;
+    if (!expected[6]) begin
+      clean_shortest = (length < clean_shortest) ? length : clean_shortest;
+      clean_longest  = (length > clean_longest) ? length : clean_longest;
     end
 
     if ({cal_fault, code} !== expected) begin
@@ -255,12 +295,15 @@ module medlar_cal_tb;
         ok = 0;
       end
     end
+    foreach (case_samples[vote])
+      case_samples[vote] = 0;
   endtask
 
-  function automatic logic [VOTES-1:0] one_flip_per_majority_bit();
+  // One of the three votes of each of bits 2 to 0, where it is taken.
+  function automatic logic [VOTES-1:0] one_flip_per_low_bit();
     logic [VOTES-1:0] flips = '0;
     for (int bit_group = 0; bit_group < 3; bit_group++)
-      flips[3 + 3 * bit_group + ($unsigned($random(seed)) % 3)] = 1'b1;
+      flips[9 + 3 * bit_group + ($unsigned($random(seed)) % 3)] = 1'b1;
     return flips;
   endfunction
 
@@ -291,70 +334,29 @@ module medlar_cal_tb;
   // plan counts edges from reset release, the recalibration plan from the request edge.
   logic [5:0] powerup_plan[0:CAL_CYCLES];
   logic [5:0] recal_plan[0:CAL_CYCLES];
+  int         powerup_length;
   int         recal_length;
   logic       plan_fault;
   logic [5:0] plan_code;
 
-  function automatic logic compare(input logic state, input int level, input int trip_code);
-    if (level >= trip_code)
-      return 1'b1;
-    if (level < trip_code - HYSTERESIS)
-      return 1'b0;
-    return state;
-  endfunction
-
-  function automatic int plan_recal(input int trip_code);
-    int   decided = 0;
-    int   edge_index = 4;
-    int   final_code;
-    logic state = 1'b0;
-
-    for (int step = 0; step < 4; step++)
-      recal_plan[step] = FIRST_PARK;
-
-    for (int index = 5; index >= 0; index--) begin
-      int trial = decided | ((1 << index) - 1);
-      bit read_hit = 1'b1;
-      for (int vote = 0; vote < 3 && read_hit; vote++) begin
-        state    = compare(state, park_of(trial), trip_code);
-        state    = compare(state, trial, trip_code);
-        read_hit = state;
-        for (int step = 0; step < 3; step++)
-          recal_plan[edge_index + step] = trial;
-        recal_plan[edge_index + 3] = park_of(trial);
-        edge_index += 4;
-      end
-      if (!read_hit)
-        decided |= 1 << index;
-      if (index > 0)
-        recal_plan[edge_index - 1] = park_of(decided | ((1 << (index - 1)) - 1));
-      else
-        recal_plan[edge_index - 1] = trial;
-    end
-
-    final_code = (decided >= MARGIN) ? decided - MARGIN : 0;
-    recal_plan[edge_index]     = final_code;
-    recal_plan[edge_index + 1] = final_code;
-    return edge_index + 1;
-  endfunction
-
   task automatic plan_searches(input int trip_code);
-    logic [6:0] expected = reference(trip_code);
-    for (int edge_index = 1; edge_index <= CAL_CYCLES - 2; edge_index++)
-      powerup_plan[edge_index] = schedule[edge_index];
-    powerup_plan[0]              = '0;
-    powerup_plan[CAL_CYCLES - 1] = expected[5:0];
-    powerup_plan[CAL_CYCLES]     = expected[5:0];
-    plan_code    = expected[5:0];
-    plan_fault   = expected[6];
-    recal_length = plan_recal(trip_code);
-    if (recal_plan[recal_length] !== plan_code)
-      fail($sformatf("recalibration plan ends on %0d, power-up plan on %0d",
-                     recal_plan[recal_length], plan_code));
+    powerup_length = plan_powerup(trip_code, '0);
+    plan_code      = plan_result[5:0];
+    plan_fault     = plan_result[6];
+    foreach (plan[edge_index])
+      powerup_plan[edge_index] = plan[edge_index];
+    recal_length = plan_recalibration(trip_code);
+    foreach (plan[edge_index])
+      recal_plan[edge_index] = plan[edge_index];
+    if (plan_result !== {plan_fault, plan_code})
+      fail($sformatf("recalibration plan ends on %0d, power-up plan on %0d", plan_result[5:0],
+                     plan_code));
   endtask
 
   // MODE REFERENCE
-  // Replays the plans edge by edge and follows pd and cal_req as the port table describes.
+  // Replays the plans edge by edge and follows pd and cal_req as the port table describes. A pd
+  // pulse is caught at once and held until the synchroniser has seen it, except before the
+  // first edge after reset, and cal_done stays blanked from pd rising until the logic sleeps.
   typedef enum {SEARCHING, CALIBRATED, ASLEEP, WAKING} mode_t;
 
   mode_t      ref_mode;
@@ -367,9 +369,12 @@ module medlar_cal_tb;
   logic [5:0] ref_kept;
   logic       ref_done;
   logic       ref_fault;
+  logic       ref_pd_caught;
+  logic       ref_pd_armed;
   logic       ref_pd_meta;
   logic       ref_pd_sync;
   logic       ref_req_last;
+  bit         ref_blank;
   bit         mode_check = 1'b0;
 
   function automatic void ref_sleep(input bit request);
@@ -377,7 +382,15 @@ module medlar_cal_tb;
     ref_mode    = ASLEEP;
     ref_code    = ref_kept;
     ref_done    = 1'b0;
+    ref_blank   = 1'b0;
   endfunction
+
+  always @(posedge pd or posedge rst_n) begin
+    if (pd && rst_n) begin
+      ref_pd_caught = 1'b1;
+      ref_blank     = 1'b1;
+    end
+  end
 
   function automatic void ref_start(input bit recal);
     ref_mode    = SEARCHING;
@@ -401,17 +414,26 @@ module medlar_cal_tb;
       ref_kept       = '0;
       ref_done       = 1'b0;
       ref_fault      = 1'b0;
+      ref_pd_caught  = 1'b0;
+      ref_pd_armed   = 1'b0;
       ref_pd_meta    = 1'b0;
       ref_pd_sync    = 1'b0;
       ref_req_last   = 1'b0;
+      ref_blank      = 1'b0;
     end else begin
       bit seen;
       bit request;
-      seen         = ref_pd_sync;
-      request      = cal_req && !ref_req_last;
-      ref_pd_sync  = ref_pd_meta;
-      ref_pd_meta  = pd;
-      ref_req_last = cal_req;
+      bit caught;
+      seen          = ref_pd_sync;
+      request       = cal_req && !ref_req_last;
+      caught        = pd || (ref_pd_caught && ref_pd_armed && !ref_pd_sync);
+      if (!ref_pd_armed && !caught)
+        ref_blank = 1'b0;
+      ref_pd_caught = caught;
+      ref_pd_armed  = 1'b1;
+      ref_pd_sync   = ref_pd_meta;
+      ref_pd_meta   = caught;
+      ref_req_last  = cal_req;
 
       case (ref_mode)
         SEARCHING: begin
@@ -420,7 +442,7 @@ module medlar_cal_tb;
           end else begin
             ref_step++;
             ref_code = ref_recal ? recal_plan[ref_step] : powerup_plan[ref_step];
-            if (ref_step == (ref_recal ? recal_length : CAL_CYCLES)) begin
+            if (ref_step == (ref_recal ? recal_length : powerup_length)) begin
               ref_mode       = CALIBRATED;
               ref_done       = 1'b1;
               ref_fault      = plan_fault;
@@ -440,6 +462,7 @@ module medlar_cal_tb;
 
         ASLEEP: begin
           ref_pending = ref_pending || request;
+          ref_blank   = 1'b0;
           if (!seen) begin
             ref_mode = WAKING;
             ref_wake = 0;
@@ -470,7 +493,7 @@ module medlar_cal_tb;
 
   // MODE CHECKS
   task automatic check_outputs(input string when);
-    logic expected_done = ref_done && !pd && rst_n;
+    logic expected_done = ref_done && !ref_blank && !pd && rst_n;
     if (code !== ref_code || cal_done !== expected_done || cal_fault !== ref_fault)
       fail($sformatf("%s at %0.1f ns: code=%0d done=%b fault=%b, expected code=%0d done=%b fault=%b",
                      when, $realtime, code, cal_done, cal_fault, ref_code, expected_done,
@@ -661,8 +684,9 @@ module medlar_cal_tb;
     start_mode_case(trip_code, 1'b1);
     mode_check = 1'b0;
     request_calibration();
-    // Now is 1 ns after the request edge, and each vote takes 4 edges from the first trial.
-    dark_pulse(period * (4 + 4 * vote) + start_ns - 1.0);
+    // Now is 1 ns after the request edge. The first votes of bit 5 set their trials 4, 6 and 8
+    // edges after it.
+    dark_pulse(period * (4 + 2 * vote) + start_ns - 1.0);
     taken = 0;
     while (cal_done !== 1'b1 && taken < 2 * CAL_CYCLES) begin
       @(posedge clk);
@@ -672,21 +696,74 @@ module medlar_cal_tb;
     if (code !== plan_code || cal_fault !== plan_fault)
       fail($sformatf("%s: code=%0d fault=%b, expected %0d and %b", what, code, cal_fault,
                      plan_code, plan_fault));
-    if (taken != recal_length + 4 * added_votes)
+    if (taken != recal_length + 2 * added_votes)
       fail($sformatf("%s: %0d edges from the request, expected %0d", what, taken,
-                     recal_length + 4 * added_votes));
-    $display("%s: %0d extra votes, code %0d", what, (taken - recal_length) / 4, code);
+                     recal_length + 2 * added_votes));
+    $display("%s: %0d extra votes, code %0d", what, (taken - recal_length) / 2, code);
+  endtask
+
+  // Resets the calibrated logic among dark pulses, one on the first sampling edge of every bit.
+  // A pulse that lifts a miss to the trip costs that bit one more vote and never decides it.
+  task automatic reset_among_pulses_case(input int trip_code);
+    logic [VOTES-1:0] lifted = '0;
+    int   found = trip_code;           // the search ends on the trip code
+    int   length;
+    int   taken;
+    int   turned = 0;
+    cases++;
+    start_mode_case(trip_code, 1'b1);
+    mode_check = 1'b0;
+
+    for (int index = 5; index >= 0; index--) begin
+      int trial = (found & ~((2 << index) - 1)) | ((1 << index) - 1);
+      if (trial < trip_code && trial + PULSE_CODES >= trip_code) begin
+        lifted[3 * (5 - index)] = 1'b1;
+        turned++;
+      end
+    end
+    length = plan_powerup(trip_code, lifted);
+
+    wait_cycles(20);
+    #(period * 0.37);
+    rst_n = 1'b0;
+    #(period * 1.5);
+    rst_n = 1'b1;
+
+    // Each pulse is centred on its sampling edge.
+    fork
+      for (int edge_index = 1; edge_index < length; edge_index++) begin
+        @(posedge clk);
+        for (int index = 0; index < 6; index++)
+          if (plan_samples[3 * index] == edge_index + 1)
+            dark_pulse(period - PULSE_NS / 2.0);
+      end
+    join_none
+
+    edges_to_done(taken, 2 * CAL_CYCLES);
+    if (code !== plan_code || cal_fault !== plan_fault)
+      fail($sformatf("reset among dark pulses at trip %0d: code=%0d fault=%b, expected %0d and %b",
+                     trip_code, code, cal_fault, plan_code, plan_fault));
+    if (taken != length)
+      fail($sformatf("reset among dark pulses at trip %0d: cal_done %0d edges after release, expected %0d",
+                     trip_code, taken, length));
+    $display("reset among dark pulses at trip %0d: %0d votes lifted, code %0d, cal_done after %0d edges (%0d without pulses)",
+             trip_code, turned, code, taken, powerup_length);
+    finish_mode_case("reset among dark pulses");
   endtask
 
   // DARK PULSE MONTE CARLO
-  // Votes of recalibrations against the clean answer of the same comparator, by where the
-  // trial code sits: in the band, under it within a pulse, or further down.
+  // Votes of searches against the clean answer of the same comparator, by where the trial code
+  // sits: in the band, under it within a pulse, or further down. A vote is read on an odd phase
+  // from 3 on.
   int votes_seen[3];
   int votes_spoiled[3];
   bit counting_votes = 1'b0;
+  int mc_seed;
+  bit pulses_running = 1'b0;
+  bit generator_busy = 1'b0;
 
   always @(posedge clk) begin
-    if (counting_votes && dut.recal && dut.state == dut.VOTE && dut.phase == 2'd3) begin
+    if (counting_votes && dut.state == dut.VOTE && dut.phase[0] && dut.phase != 1) begin
       int trial;
       int where;
       trial = dut.trial;
@@ -699,44 +776,58 @@ module medlar_cal_tb;
     end
   end
 
-  // Trips run from the margin to 62, where cal_fault stays low. Trips of 3 and under would
-  // also park at code 0 inside the band, where a latched hit is never released.
-  task automatic monte_carlo();
-    int   dark_gap_ns = 1000;          // 1e6/s
-    int   recals = 1000;
-    int   mc_seed = 11;
-    int   changed = 0;
-    int   by_codes[64];
-    int   longer = 0;
-    bit   pulses_running = 1'b1;
-    real  expected_changed = 0.0;
-    real  window[3] = '{PULSE_NS + period - answer_delay, PULSE_NS, 0.0};
+  // Recalibrations on requests, or power-up searches after a reset. Trips run from the margin
+  // to 62, where cal_fault stays low. Trips of 3 and under would also park at code 0 inside the
+  // band, where a latched hit is never released.
+  task automatic monte_carlo(input bit after_reset);
+    string what = after_reset ? "power-up searches after a reset" : "recalibrations";
+    int    dark_gap_ns = 1000;         // 1e6/s
+    int    runs = 1000;
+    int    changed = 0;
+    int    by_codes[64];
+    int    longer = 0;
+    real   expected_changed = 0.0;
+    real   window[3] = '{PULSE_NS + period - answer_delay, PULSE_NS, 0.0};
 
     void'($value$plusargs("dark_gap_ns=%d", dark_gap_ns));
-    void'($value$plusargs("recals=%d", recals));
+    if (after_reset)
+      void'($value$plusargs("resets=%d", runs));
+    else
+      void'($value$plusargs("recals=%d", runs));
     start_mode_case(40, 1'b1);
     mode_check = 1'b0;
     foreach (by_codes[index])
       by_codes[index] = 0;
+    foreach (votes_seen[where]) begin
+      votes_seen[where]    = 0;
+      votes_spoiled[where] = 0;
+    end
 
+    mc_seed        = 11;
+    pulses_running = 1'b1;
+    generator_busy = 1'b1;
     fork
-      while (pulses_running) begin
-        #($dist_exponential(mc_seed, dark_gap_ns) + 0.5);
-        dark_pulse(0.0);
+      begin
+        while (pulses_running) begin
+          #($dist_exponential(mc_seed, dark_gap_ns) + 0.5);
+          dark_pulse(0.0);
+        end
+        generator_busy = 1'b0;
       end
     join_none
 
     counting_votes = 1'b1;
-    for (int run = 0; run < recals; run++) begin
+    for (int run = 0; run < runs; run++) begin
       int   trip_code = MARGIN + $unsigned($random(mc_seed)) % (63 - MARGIN);
+      int   found = trip_code;
       int   taken = 0;
       real  p_wrong = 0.0;
       trip = trip_code;
       plan_searches(trip_code);
 
       // First-order chance that a bit whose clean answer is a miss reads three hits.
-      for (int edge_index = 4; edge_index < recal_length - 2; edge_index += 4) begin
-        int trial = recal_plan[edge_index];
+      for (int index = 5; index >= 0; index--) begin
+        int trial = (found & ~((2 << index) - 1)) | ((1 << index) - 1);
         if (trial < trip_code) begin
           int where = (trial >= trip_code - HYSTERESIS) ? 0 :
                       (trial + PULSE_CODES >= trip_code) ? 1 : 2;
@@ -746,7 +837,14 @@ module medlar_cal_tb;
       expected_changed += p_wrong;
 
       wait_cycles(3);
-      request_calibration();
+      if (after_reset) begin
+        #(period * 0.37);
+        rst_n = 1'b0;
+        #(period * 1.5);
+        rst_n = 1'b1;
+      end else begin
+        request_calibration();
+      end
       while (cal_done !== 1'b1 && taken < 2 * CAL_CYCLES) begin
         @(posedge clk);
         #1;
@@ -754,7 +852,7 @@ module medlar_cal_tb;
       end
       if (cal_done !== 1'b1)
         fail($sformatf("Monte Carlo run %0d: no cal_done", run));
-      if (taken > recal_length)
+      if (taken > (after_reset ? powerup_length : recal_length))
         longer++;
       if (code !== plan_code) begin
         changed++;
@@ -763,15 +861,16 @@ module medlar_cal_tb;
     end
     counting_votes = 1'b0;
     pulses_running = 1'b0;
+    wait (!generator_busy);
 
-    $display("dark pulse Monte Carlo: %0d recalibrations, %0.3g pulses a second of %0.0f ns, seed 11",
-             recals, 1e9 / dark_gap_ns, PULSE_NS);
+    $display("dark pulse Monte Carlo, %s: %0d runs, %0.3g pulses a second of %0.0f ns, seed 11",
+             what, runs, 1e9 / dark_gap_ns, PULSE_NS);
     $display("  votes on a clean miss read as hit: in the band %0d of %0d (%0.2f %%, window %0.0f ns)",
              votes_spoiled[0], votes_seen[0], 100.0 * votes_spoiled[0] / votes_seen[0], window[0]);
     $display("  under the band within a pulse %0d of %0d (%0.2f %%, window %0.0f ns), further down %0d of %0d",
              votes_spoiled[1], votes_seen[1], 100.0 * votes_spoiled[1] / votes_seen[1], window[1],
              votes_spoiled[2], votes_seen[2]);
-    $display("  recalibrations longer than without pulses %0d, on another code %0d (about %0.2f expected)",
+    $display("  searches longer than without pulses %0d, on another code %0d (%0.2f from the first-order sum of three-vote bits)",
              longer, changed, expected_changed);
     for (int delta = 1; delta < 64; delta++)
       if (by_codes[delta] > 0)
@@ -847,7 +946,7 @@ module medlar_cal_tb;
     toggle_pd();
     wait_cycles(20);
     toggle_pd();
-    expected = 3 + WAKE_CYCLES + (recal ? recal_length : CAL_CYCLES) - 1;
+    expected = 3 + WAKE_CYCLES + (recal ? recal_length : powerup_length) - 1;
     edges_to_done(taken, 3 * CAL_CYCLES);
     if (taken != expected)
       fail($sformatf("pd %0d cycles into a %s search: cal_done %0d edges after pd fell, expected %0d",
@@ -896,27 +995,76 @@ module medlar_cal_tb;
     wait_cycles(after);
     request_calibration();
     edges_to_done(taken, 3 * CAL_CYCLES);
-    if (taken != (recal ? recal_length : CAL_CYCLES - 1) - after - 1)
+    if (taken != (recal ? recal_length : powerup_length - 1) - after - 1)
       fail($sformatf("request %0d cycles into a %s search: cal_done %0d edges later", after,
                      recal ? "recalibration" : "power-up", taken));
     finish_mode_case("request during a search");
   endtask
 
-  // SEQUENCE
-  initial begin
-    rst_n = 1'b1;
-    #(period / 4.0);
-    rst_n = 1'b0;
-    #0.5;
-    monitor_on = 1'b1;
+  // SHORT PD PULSES
+  // 20 ns pulses on pd, the first start_ns after an edge, a second one gap edges later if gap
+  // is not 0. The logic must sleep and go through a whole wake after the last pulse, with
+  // cal_done low from the first rising edge of pd, and come back to the kept code or finish
+  // the interrupted recalibration.
+  task automatic short_pd_case(input string what, input int trip_code, input bit during_recal,
+                               input real start_ns, input int gap);
+    int    taken = 0;
+    bit    slept = 1'b0;
+    bit    rose_early = 1'b0;
+    realtime last_fall;
+    realtime done_rise;
+    logic [5:0] kept_code;
+    cases++;
+    start_mode_case(trip_code, 1'b1);
+    kept_code = code;
+    if (during_recal) begin
+      request_calibration();
+      wait_cycles(9);
+    end
 
+    #(start_ns - 1.0);
+    pd = 1'b1;
+    #20;
+    pd = 1'b0;
+    if (gap > 0) begin
+      #(gap * period - 20.0);
+      pd = 1'b1;
+      #20;
+      pd = 1'b0;
+    end
+    last_fall = $realtime;
+
+    while (cal_done !== 1'b1 && taken < 3 * CAL_CYCLES) begin
+      @(posedge clk);
+      #1;
+      taken++;
+      if (dut.state == dut.SLEEP)
+        slept = 1'b1;
+    end
+    done_rise = $realtime;
+    if (!slept)
+      fail($sformatf("%s: the logic never slept", what));
+    // Edges are checked 1 ns after they happen, so cal_done rose on the edge before.
+    if (done_rise - 1.0 - last_fall < WAKE_CYCLES * period)
+      fail($sformatf("%s: cal_done %0.0f ns after pd fell, under a whole wake", what,
+                     done_rise - 1.0 - last_fall));
+    if (!during_recal && code !== kept_code)
+      fail($sformatf("%s: code %0d after the wake, was %0d", what, code, kept_code));
+    $display("%s: cal_done %0.0f ns after pd last fell, code %0d", what,
+             done_rise - 1.0 - last_fall, code);
+    finish_mode_case(what);
+  endtask
+
+  // CASES
+  task automatic checked_cases();
     // Every trip code and a comparator stuck low, clean votes at 10 MHz.
     for (int trip_code = 0; trip_code <= NEVER; trip_code++)
       run_case(trip_code, '0);
 
-    // One wrong vote in each majority bit must be outvoted.
+    // One wrong vote in each of bits 2 to 0. A false hit costs the bit a vote, a false miss
+    // decides it.
     for (int trip_code = 0; trip_code <= NEVER; trip_code++)
-      run_case(trip_code, one_flip_per_majority_bit());
+      run_case(trip_code, one_flip_per_low_bit());
 
     // Answer valid only at the sample edge.
     decoy = 1'b1;
@@ -982,17 +1130,45 @@ module medlar_cal_tb;
     ignored_request_case(33, 1'b0, 5);
     ignored_request_case(33, 1'b0, 40);
     ignored_request_case(33, 1'b1, 30);
-    ignored_request_case(20, 1'b1, 50);
+    ignored_request_case(20, 1'b1, 38);
 
     pulse_case("pulse on a sampling edge under the band", 40, 0, period - 25.0, 1);
     pulse_case("pulse inside a vote window within the band", 33, 0, 45.0, 1);
     pulse_case("pulse over the park code alone", 33, 0, -40.0, 0);
+    reset_among_pulses_case(20);
+    reset_among_pulses_case(33);
+    reset_among_pulses_case(40);
+    reset_among_pulses_case(47);
+    reset_among_pulses_case(58);
 
-    monte_carlo();
+    short_pd_case("20 ns pd pulse between two edges", 33, 1'b0, 40.0, 0);
+    short_pd_case("20 ns pd pulse across an edge", 33, 1'b0, 90.0, 0);
+    short_pd_case("20 ns pd pulse during a recalibration", 40, 1'b1, 40.0, 0);
+    for (int gap = 1; gap <= 6; gap++)
+      short_pd_case($sformatf("two 20 ns pd pulses %0d edges apart", gap), 33, 1'b0, 40.0, gap);
+  endtask
 
-    $display("cycles from reset release to cal_done = %0d", measured_cycles);
-    $display("cycles from the request edge to cal_done in a recalibration, %0d to %0d",
-             recal_shortest, recal_longest);
+  // SEQUENCE
+  initial begin
+    rst_n = 1'b1;
+    #(period / 4.0);
+    rst_n = 1'b0;
+    #0.5;
+    monitor_on = 1'b1;
+
+    // +monte_carlo_only runs the Monte Carlo alone, for instance on an earlier version of the logic.
+    if (!$test$plusargs("monte_carlo_only"))
+      checked_cases();
+
+    monte_carlo(1'b0);
+    monte_carlo(1'b1);
+
+    if (cases > 0) begin
+      $display("cycles from reset release to cal_done, %0d to %0d (%0d to %0d with cal_fault low)",
+               powerup_shortest, powerup_longest, clean_shortest, clean_longest);
+      $display("cycles from the request edge to cal_done in a recalibration, %0d to %0d",
+               recal_shortest, recal_longest);
+    end
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
