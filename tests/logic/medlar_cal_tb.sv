@@ -218,11 +218,34 @@ module medlar_cal_tb;
   endfunction
 
   // CASE RUNNER
+  // +all_failures prints every failure and every failed case, for a run against another
+  // version of the logic.
+  string case_name = "start";
+  int    case_failures = 0;
+  int    failed_cases = 0;
+  bit    all_failures = 1'b0;
+
   task automatic fail(input string what);
     failures++;
-    if (failures <= 20)
-      $display("FAIL trip=%0d period=%0.0f delay=%0.0f flips=%b decoy=%b: %s",
+    case_failures++;
+    if (all_failures || failures <= 20)
+      $display("FAIL %s, trip=%0d period=%0.0f delay=%0.0f flips=%b decoy=%b: %s", case_name,
                trip, period, answer_delay, flip_votes, decoy, what);
+  endtask
+
+  task automatic close_case();
+    if (case_failures > 0) begin
+      failed_cases++;
+      if (all_failures || failed_cases <= 20)
+        $display("failed case: %s, %0d failures", case_name, case_failures);
+    end
+    case_failures = 0;
+  endtask
+
+  task automatic begin_case(input string name);
+    close_case();
+    cases++;
+    case_name = name;
   endtask
 
   int powerup_shortest = 1000;
@@ -235,7 +258,8 @@ module medlar_cal_tb;
     int   length;
     int   ok = 1;
 
-    cases++;
+    begin_case($sformatf("power-up search at trip %0d, %0.0f ns clock%s%s", trip_code, period,
+                         (flips != '0) ? ", wrong votes" : "", decoy ? ", decoys" : ""));
     @(negedge clk);
     #(period / 8.0);
     rst_n = 1'b0;
@@ -309,7 +333,7 @@ module medlar_cal_tb;
 
   // Pulls reset low between clock edges during a search, or after it.
   task automatic reset_during_search(input int cycles_before);
-    cases++;
+    begin_case($sformatf("reset %0d cycles into a power-up search", cycles_before));
     @(negedge clk);
     rst_n = 1'b0;
     trip = 33;
@@ -644,7 +668,7 @@ module medlar_cal_tb;
                             input int gap, input int trip_code);
     string what = $sformatf("order %0d%0d%0d from mode %0d, gap %0d, clock %s", first, second,
                             third, start, gap, stop_in_power_down ? "stopped" : "running");
-    cases++;
+    begin_case(what);
     start_mode_case(trip_code, start != 0);
     case (start)
       0: wait_cycles(10 + gap);
@@ -680,7 +704,7 @@ module medlar_cal_tb;
   task automatic pulse_case(input string what, input int trip_code, input int vote,
                             input real start_ns, input int added_votes);
     int taken;
-    cases++;
+    begin_case(what);
     start_mode_case(trip_code, 1'b1);
     mode_check = 1'b0;
     request_calibration();
@@ -710,7 +734,7 @@ module medlar_cal_tb;
     int   length;
     int   taken;
     int   turned = 0;
-    cases++;
+    begin_case($sformatf("reset among dark pulses at trip %0d", trip_code));
     start_mode_case(trip_code, 1'b1);
     mode_check = 1'b0;
 
@@ -755,10 +779,12 @@ module medlar_cal_tb;
   // Votes of searches against the clean answer of the same comparator, by where the trial code
   // sits: in the band, under it within a pulse, or further down. A vote is read on an odd phase
   // from 3 on.
+  localparam int RUN_SLOT = 100;       // cycles a run, the longest search with its reset included
+
   int votes_seen[3];
   int votes_spoiled[3];
   bit counting_votes = 1'b0;
-  int mc_seed;
+  int pulse_seed;
   bit pulses_running = 1'b0;
   bit generator_busy = 1'b0;
 
@@ -779,21 +805,30 @@ module medlar_cal_tb;
   // Recalibrations on requests, or power-up searches after a reset. Trips run from the margin
   // to 62, where cal_fault stays low. Trips of 3 and under would also park at code 0 inside the
   // band, where a latched hit is never released.
+  // Each run starts on a slot of its own, and trips and pulses draw from seeds of their own, so
+  // another version of the logic meets the same trips and the same pulses at the same times.
   task automatic monte_carlo(input bit after_reset);
     string what = after_reset ? "power-up searches after a reset" : "recalibrations";
     int    dark_gap_ns = 1000;         // 1e6/s
     int    runs = 1000;
+    int    trip_seed = 11;
     int    changed = 0;
     int    by_codes[64];
     int    longer = 0;
-    real   expected_changed = 0.0;
+    real   expected_changed = 0.0;     // three votes a bit
+    real   expected_single = 0.0;      // one vote on bits 5 to 3, a majority of three below
     real   window[3] = '{PULSE_NS + period - answer_delay, PULSE_NS, 0.0};
+    real   spoil[3];
 
     void'($value$plusargs("dark_gap_ns=%d", dark_gap_ns));
     if (after_reset)
       void'($value$plusargs("resets=%d", runs));
     else
       void'($value$plusargs("recals=%d", runs));
+    foreach (spoil[where])
+      spoil[where] = 1.0 - $exp(-window[where] / dark_gap_ns);
+    close_case();
+    case_name = {"Monte Carlo of ", what};
     start_mode_case(40, 1'b1);
     mode_check = 1'b0;
     foreach (by_codes[index])
@@ -803,13 +838,13 @@ module medlar_cal_tb;
       votes_spoiled[where] = 0;
     end
 
-    mc_seed        = 11;
+    pulse_seed     = 23;
     pulses_running = 1'b1;
     generator_busy = 1'b1;
     fork
       begin
         while (pulses_running) begin
-          #($dist_exponential(mc_seed, dark_gap_ns) + 0.5);
+          #($dist_exponential(pulse_seed, dark_gap_ns) + 0.5);
           dark_pulse(0.0);
         end
         generator_busy = 1'b0;
@@ -818,23 +853,24 @@ module medlar_cal_tb;
 
     counting_votes = 1'b1;
     for (int run = 0; run < runs; run++) begin
-      int   trip_code = MARGIN + $unsigned($random(mc_seed)) % (63 - MARGIN);
-      int   found = trip_code;
-      int   taken = 0;
-      real  p_wrong = 0.0;
+      int      trip_code = MARGIN + $unsigned($random(trip_seed)) % (63 - MARGIN);
+      int      found = trip_code;
+      int      taken = 0;
+      realtime slot_end = $realtime + RUN_SLOT * period;
       trip = trip_code;
       plan_searches(trip_code);
 
-      // First-order chance that a bit whose clean answer is a miss reads three hits.
+      // First-order chance that a bit whose clean answer is a miss reads hit, under each rule.
       for (int index = 5; index >= 0; index--) begin
         int trial = (found & ~((2 << index) - 1)) | ((1 << index) - 1);
         if (trial < trip_code) begin
-          int where = (trial >= trip_code - HYSTERESIS) ? 0 :
-                      (trial + PULSE_CODES >= trip_code) ? 1 : 2;
-          p_wrong += (1.0 - $exp(-window[where] / dark_gap_ns)) ** 3;
+          int  where = (trial >= trip_code - HYSTERESIS) ? 0 :
+                       (trial + PULSE_CODES >= trip_code) ? 1 : 2;
+          real p = spoil[where];
+          expected_changed += p ** 3;
+          expected_single  += (index >= 3) ? p : 3.0 * p ** 2 - 2.0 * p ** 3;
         end
       end
-      expected_changed += p_wrong;
 
       wait_cycles(3);
       if (after_reset) begin
@@ -858,20 +894,27 @@ module medlar_cal_tb;
         changed++;
         by_codes[(int'(plan_code) - int'(code) + 64) % 64]++;
       end
+      if ($realtime < slot_end)
+        #(slot_end - $realtime);
+      else
+        fail($sformatf("Monte Carlo run %0d: longer than its slot", run));
     end
     counting_votes = 1'b0;
     pulses_running = 1'b0;
     wait (!generator_busy);
 
-    $display("dark pulse Monte Carlo, %s: %0d runs, %0.3g pulses a second of %0.0f ns, seed 11",
+    $display("dark pulse Monte Carlo, %s: %0d runs, %0.3g pulses a second of %0.0f ns, trip seed 11, pulse seed 23",
              what, runs, 1e9 / dark_gap_ns, PULSE_NS);
-    $display("  votes on a clean miss read as hit: in the band %0d of %0d (%0.2f %%, window %0.0f ns)",
-             votes_spoiled[0], votes_seen[0], 100.0 * votes_spoiled[0] / votes_seen[0], window[0]);
-    $display("  under the band within a pulse %0d of %0d (%0.2f %%, window %0.0f ns), further down %0d of %0d",
-             votes_spoiled[1], votes_seen[1], 100.0 * votes_spoiled[1] / votes_seen[1], window[1],
-             votes_spoiled[2], votes_seen[2]);
-    $display("  searches longer than without pulses %0d, on another code %0d (%0.2f from the first-order sum of three-vote bits)",
-             longer, changed, expected_changed);
+    $display("  votes on a clean miss read as hit: in the band %0d of %0d (%0.2f %%, %0.2f %% expected in %0.0f ns)",
+             votes_spoiled[0], votes_seen[0], 100.0 * votes_spoiled[0] / votes_seen[0],
+             100.0 * spoil[0], window[0]);
+    $display("  under the band within a pulse %0d of %0d (%0.2f %%, %0.2f %% expected in %0.0f ns), further down %0d of %0d",
+             votes_spoiled[1], votes_seen[1], 100.0 * votes_spoiled[1] / votes_seen[1],
+             100.0 * spoil[1], window[1], votes_spoiled[2], votes_seen[2]);
+    $display("  searches longer than without pulses %0d, on another code %0d",
+             longer, changed);
+    $display("  first-order sums of wrong bits: %0.2f with three votes a bit, %0.2f with one vote on bits 5 to 3 and a majority below",
+             expected_changed, expected_single);
     for (int delta = 1; delta < 64; delta++)
       if (by_codes[delta] > 0)
         $display("  %0d codes under the clean result: %0d", delta, by_codes[delta]);
@@ -883,7 +926,7 @@ module medlar_cal_tb;
 
   task automatic recal_time_case(input int trip_code);
     int taken;
-    cases++;
+    begin_case($sformatf("recalibration at trip %0d", trip_code));
     start_mode_case(trip_code, 1'b1);
     request_calibration();
     edges_to_done(taken, 2 * CAL_CYCLES);
@@ -904,7 +947,8 @@ module medlar_cal_tb;
     int taken;
     int expected;
     logic [5:0] kept_code;
-    cases++;
+    begin_case($sformatf("power-down at trip %0d, clock %s, request %b", trip_code,
+                         stop_clock ? "stopped" : "running", with_request));
     stop_in_power_down = stop_clock;
     start_mode_case(trip_code, 1'b1);
     kept_code = code;
@@ -938,7 +982,8 @@ module medlar_cal_tb;
   task automatic interrupted_case(input int trip_code, input bit recal, input int after);
     int taken;
     int expected;
-    cases++;
+    begin_case($sformatf("pd %0d cycles into a %s search", after,
+                         recal ? "recalibration" : "power-up"));
     start_mode_case(trip_code, recal);
     if (recal)
       request_calibration();
@@ -956,7 +1001,7 @@ module medlar_cal_tb;
 
   // cal_req held high starts one recalibration, and none if it was high through reset.
   task automatic held_request_case(input int trip_code, input bit through_reset);
-    cases++;
+    begin_case(through_reset ? "cal_req held high through reset" : "cal_req held high");
     if (through_reset) begin
       cal_req = 1'b1;
       start_mode_case(trip_code, 1'b0);
@@ -972,7 +1017,7 @@ module medlar_cal_tb;
   // A request on the edges around the end of the wake. offset 31 puts it on the last one.
   task automatic wake_end_request_case(input int trip_code, input int offset);
     int taken;
-    cases++;
+    begin_case($sformatf("request %0d cycles after pd fell", offset));
     start_mode_case(trip_code, 1'b1);
     toggle_pd();
     wait_cycles(10);
@@ -988,7 +1033,8 @@ module medlar_cal_tb;
   // A request during a search changes nothing.
   task automatic ignored_request_case(input int trip_code, input bit recal, input int after);
     int taken;
-    cases++;
+    begin_case($sformatf("request %0d cycles into a %s search", after,
+                         recal ? "recalibration" : "power-up"));
     start_mode_case(trip_code, recal);
     if (recal)
       request_calibration();
@@ -1014,7 +1060,7 @@ module medlar_cal_tb;
     realtime last_fall;
     realtime done_rise;
     logic [5:0] kept_code;
-    cases++;
+    begin_case(what);
     start_mode_case(trip_code, 1'b1);
     kept_code = code;
     if (during_recal) begin
@@ -1154,7 +1200,8 @@ module medlar_cal_tb;
     #(period / 4.0);
     rst_n = 1'b0;
     #0.5;
-    monitor_on = 1'b1;
+    monitor_on   = 1'b1;
+    all_failures = $test$plusargs("all_failures");
 
     // +monte_carlo_only runs the Monte Carlo alone, for instance on an earlier version of the logic.
     if (!$test$plusargs("monte_carlo_only"))
@@ -1162,7 +1209,10 @@ module medlar_cal_tb;
 
     monte_carlo(1'b0);
     monte_carlo(1'b1);
+    close_case();
 
+    if (failed_cases > 0)
+      $display("cases with failures: %0d of %0d", failed_cases, cases);
     if (cases > 0) begin
       $display("cycles from reset release to cal_done, %0d to %0d (%0d to %0d with cal_fault low)",
                powerup_shortest, powerup_longest, clean_shortest, clean_longest);
@@ -1175,8 +1225,16 @@ module medlar_cal_tb;
     $finish;
   end
 
+  // Longer Monte Carlo runs add their slots.
   initial begin
-    #200ms;
+    int  runs;
+    real limit_ns;
+    limit_ns = 200e6;
+    if ($value$plusargs("recals=%d", runs))
+      limit_ns += runs * RUN_SLOT * period;
+    if ($value$plusargs("resets=%d", runs))
+      limit_ns += runs * RUN_SLOT * period;
+    #(limit_ns);
     $display("timeout");
     $fatal(1, "timeout");
   end
