@@ -857,20 +857,25 @@ module medlar_cal_tb;
       int      found = trip_code;
       int      taken = 0;
       realtime slot_end = $realtime + RUN_SLOT * period;
+      real     right_three = 1.0;
+      real     right_single = 1.0;
       trip = trip_code;
       plan_searches(trip_code);
 
-      // First-order chance that a bit whose clean answer is a miss reads hit, under each rule.
+      // The votes' windows never overlap, so a run keeps its clean code only if every bit whose
+      // clean answer is a miss reads it, and the first bit read wrong moves the code.
       for (int index = 5; index >= 0; index--) begin
         int trial = (found & ~((2 << index) - 1)) | ((1 << index) - 1);
         if (trial < trip_code) begin
           int  where = (trial >= trip_code - HYSTERESIS) ? 0 :
                        (trial + PULSE_CODES >= trip_code) ? 1 : 2;
           real p = spoil[where];
-          expected_changed += p ** 3;
-          expected_single  += (index >= 3) ? p : 3.0 * p ** 2 - 2.0 * p ** 3;
+          right_three  *= 1.0 - p ** 3;
+          right_single *= 1.0 - ((index >= 3) ? p : 3.0 * p ** 2 - 2.0 * p ** 3);
         end
       end
+      expected_changed += 1.0 - right_three;
+      expected_single  += 1.0 - right_single;
 
       wait_cycles(3);
       if (after_reset) begin
@@ -913,7 +918,7 @@ module medlar_cal_tb;
              100.0 * spoil[1], window[1], votes_spoiled[2], votes_seen[2]);
     $display("  searches longer than without pulses %0d, on another code %0d",
              longer, changed);
-    $display("  first-order sums of wrong bits: %0.2f with three votes a bit, %0.2f with one vote on bits 5 to 3 and a majority below",
+    $display("  expected on another code: %0.2f with three votes a bit, %0.2f with one vote on bits 5 to 3 and a majority below",
              expected_changed, expected_single);
     for (int delta = 1; delta < 64; delta++)
       if (by_codes[delta] > 0)
