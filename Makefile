@@ -88,9 +88,10 @@ crossings: rtl layout merged
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 SUPPLIES = 1.62,1.71,1.8,1.89,1.98
 # hit's dead time after pd falls (the synchroniser and the logic's WAKE_CYCLES, 33 cycles at
-# 10 MHz) and in the longest recalibration (77 cycles), from the logic bench's cases.
+# 10 MHz) and in the longest recalibration (53 cycles from the request edge, 5.4 us from cal_req
+# rising), from the logic bench's cases.
 WAKE_US = 3.3
-RECAL_US = 7.8
+RECAL_US = 5.4
 
 records: rtl layout merged
 	-signoff sim -j 5 $(CONFIG) model --corner $(CORNERS) --at vdd=$(SUPPLIES)
