@@ -218,6 +218,13 @@ module medlar_cal_tb;
   endfunction
 
   // CASE RUNNER
+  // Icarus pads a choice between two string literals to the longer one.
+  function automatic string pick(input bit condition, input string when_set, input string when_clear);
+    if (condition)
+      return when_set;
+    return when_clear;
+  endfunction
+
   // +all_failures prints every failure and every failed case, for a run against another
   // version of the logic.
   string case_name = "start";
@@ -259,7 +266,7 @@ module medlar_cal_tb;
     int   ok = 1;
 
     begin_case($sformatf("power-up search at trip %0d, %0.0f ns clock%s%s", trip_code, period,
-                         (flips != '0) ? ", wrong votes" : "", decoy ? ", decoys" : ""));
+                         pick(flips != '0, ", wrong votes", ""), pick(decoy, ", decoys", "")));
     @(negedge clk);
     #(period / 8.0);
     rst_n = 1'b0;
@@ -534,7 +541,7 @@ module medlar_cal_tb;
   always @(pd or rst_n) begin
     #0.01;
     if (mode_check)
-      check_outputs(pd ? "pd rise" : (rst_n ? "pd fall or release" : "reset"));
+      check_outputs(pick(pd, "pd rise", pick(rst_n, "pd fall or release", "reset")));
   end
 
   // EVENT DRIVERS
@@ -667,7 +674,7 @@ module medlar_cal_tb;
   task automatic order_case(input int first, input int second, input int third, input int start,
                             input int gap, input int trip_code);
     string what = $sformatf("order %0d%0d%0d from mode %0d, gap %0d, clock %s", first, second,
-                            third, start, gap, stop_in_power_down ? "stopped" : "running");
+                            third, start, gap, pick(stop_in_power_down, "stopped", "running"));
     begin_case(what);
     start_mode_case(trip_code, start != 0);
     case (start)
@@ -808,7 +815,7 @@ module medlar_cal_tb;
   // Each run starts on a slot of its own, and trips and pulses draw from seeds of their own, so
   // another version of the logic meets the same trips and the same pulses at the same times.
   task automatic monte_carlo(input bit after_reset);
-    string what = after_reset ? "power-up searches after a reset" : "recalibrations";
+    string what = pick(after_reset, "power-up searches after a reset", "recalibrations");
     int    dark_gap_ns = 1000;         // 1e6/s
     int    runs = 1000;
     int    trip_seed = 11;
@@ -953,7 +960,7 @@ module medlar_cal_tb;
     int expected;
     logic [5:0] kept_code;
     begin_case($sformatf("power-down at trip %0d, clock %s, request %b", trip_code,
-                         stop_clock ? "stopped" : "running", with_request));
+                         pick(stop_clock, "stopped", "running"), with_request));
     stop_in_power_down = stop_clock;
     start_mode_case(trip_code, 1'b1);
     kept_code = code;
@@ -976,8 +983,8 @@ module medlar_cal_tb;
                      with_request, taken + 1, expected + 1));
     if (!with_request && code !== kept_code)
       fail($sformatf("power-down: code %0d after the wake, was %0d", code, kept_code));
-    $display("pd fall to cal_done, %s, %s: %0d edges", with_request ? "request pending" : "no request",
-             stop_clock ? "clock stopped" : "clock running", taken + 1);
+    $display("pd fall to cal_done, %s, %s: %0d edges", pick(with_request, "request pending", "no request"),
+             pick(stop_clock, "clock stopped", "clock running"), taken + 1);
     stop_in_power_down = 1'b0;
     finish_mode_case("power-down");
   endtask
@@ -988,7 +995,7 @@ module medlar_cal_tb;
     int taken;
     int expected;
     begin_case($sformatf("pd %0d cycles into a %s search", after,
-                         recal ? "recalibration" : "power-up"));
+                         pick(recal, "recalibration", "power-up")));
     start_mode_case(trip_code, recal);
     if (recal)
       request_calibration();
@@ -1000,13 +1007,13 @@ module medlar_cal_tb;
     edges_to_done(taken, 3 * CAL_CYCLES);
     if (taken != expected)
       fail($sformatf("pd %0d cycles into a %s search: cal_done %0d edges after pd fell, expected %0d",
-                     after, recal ? "recalibration" : "power-up", taken + 1, expected + 1));
+                     after, pick(recal, "recalibration", "power-up"), taken + 1, expected + 1));
     finish_mode_case("power-down during a search");
   endtask
 
   // cal_req held high starts one recalibration, and none if it was high through reset.
   task automatic held_request_case(input int trip_code, input bit through_reset);
-    begin_case(through_reset ? "cal_req held high through reset" : "cal_req held high");
+    begin_case(pick(through_reset, "cal_req held high through reset", "cal_req held high"));
     if (through_reset) begin
       cal_req = 1'b1;
       start_mode_case(trip_code, 1'b0);
@@ -1039,7 +1046,7 @@ module medlar_cal_tb;
   task automatic ignored_request_case(input int trip_code, input bit recal, input int after);
     int taken;
     begin_case($sformatf("request %0d cycles into a %s search", after,
-                         recal ? "recalibration" : "power-up"));
+                         pick(recal, "recalibration", "power-up")));
     start_mode_case(trip_code, recal);
     if (recal)
       request_calibration();
@@ -1048,7 +1055,7 @@ module medlar_cal_tb;
     edges_to_done(taken, 3 * CAL_CYCLES);
     if (taken != (recal ? recal_length : powerup_length - 1) - after - 1)
       fail($sformatf("request %0d cycles into a %s search: cal_done %0d edges later", after,
-                     recal ? "recalibration" : "power-up", taken));
+                     pick(recal, "recalibration", "power-up"), taken));
     finish_mode_case("request during a search");
   endtask
 
