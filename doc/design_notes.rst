@@ -1285,6 +1285,10 @@ Run time of CI with the threshold rows
 Power-down and recalibration
 ----------------------------
 
+Since commit d65a407 every search takes three votes a bit and pd is caught at once. The
+current rule and its timing are in "Three votes on every search" and "Power-down pulses of any
+width".
+
 The logic keeps the power-up search of the earlier notes unchanged edge for edge: with pd and
 cal_req low, cal_done rises 80 cycles after reset is released. Around it we added two modes, a
 power-down on pd and a recalibration on a rising edge of cal_req. The search registers, the vote
@@ -1349,6 +1353,10 @@ the host must give three clock edges with pd high after reset.
 
 Recalibration votes among dark pulses
 -------------------------------------
+
+The bit costs and edge counts below are those of the first rule. The current timing is in
+"Three votes on every search", and the current Monte Carlo in "Dark pulses under both vote
+rules".
 
 A recalibration runs with the sensor biased, so dark pulses (about 50 ns, 1e6/s) reach the
 comparator. A pulse can turn a vote into a hit, never into a miss. Each recalibration bit
@@ -1434,6 +1442,9 @@ with the same windows. No vote further down was spoiled in any run.
 Mode pins for the datasheet
 ---------------------------
 
+The rows below predate commit d65a407. The current figures for pd and cal_req are in "Three
+votes on every search" and "Power-down pulses of any width".
+
 .. list-table::
    :header-rows: 1
 
@@ -1493,6 +1504,316 @@ Dark pulses latched at code 0 in the Monte Carlo
   give code 0 whatever the votes say.
 - Fix: the Monte Carlo draws trips from 9 to 62, where cal_fault stays low. The band then read
   5.6 %.
+
+Three votes on every search
+---------------------------
+
+- Seen in the fourth review: reset clears ``recal``, so the search after a reset, or after a
+  wake with nothing calibrated, took one vote on each of bits 5 to 3 and a majority of three
+  below. A host that resets the chip with the sensor biased, or a brown-out with the off-chip
+  bias up, then calibrates among dark pulses, and the note on recalibration votes gives that
+  rule 8.9 % (model) to 18 % (bound) wrong codes, 4 to 18 codes low, with cal_fault low.
+- Fix (commit d65a407): every search takes the recalibration rule. A bit reads hit only after
+  three hits, and its first miss decides it, so a single dark pulse never decides a bit.
+
+To keep the power-up search within its old length, the three votes of a bit overlap. A trial is
+set on phases 0, 2 and 4 of the bit. The next edge parks the DAC 8 codes under the trial again,
+and on that same edge hit_meta samples the answer to the trial, 100 ns after the trial edge as
+before. The answer is read from hit_sync two edges after its sample, on phases 3, 5 and 7. A
+miss ends the bit as a 1, a hit goes on to the next vote, and the third hit ends the bit as a 0.
+Every trial follows at least one cycle on its park code, as in the earlier searches, so a hit
+latched by a pulse inside the hysteresis band is released before the next vote.
+
+A bit costs 4, 6 or 8 cycles, against 4 or 12 for a recalibration bit and 4 (bits 5 to 3) or
+12 (bits 2 to 0) at power-up before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Edges to cal_done
+     - Edges with cal_fault low
+     - Longest at 10 MHz
+   * - Power-up, from reset release
+     - 56 to 80
+     - 60 to 76
+     - 8.0 us
+   * - Recalibration, from the request edge
+     - 29 to 53
+     - 33 to 49
+     - 5.4 us from cal_req rising
+
+The 80-edge searches read every bit as a hit and end on code 0 with cal_fault high. cal_done
+still rises at their end. The old power-up search took 80 edges whatever the trip, so no search
+is longer than before, and we kept the 30-cycle settle wait. It covers the bias tree, the
+baseline and the DAC after power-up (see "Baseline and DAC still settling during the first
+votes") and the wake when reset is released in power-down (see "Power-down and recalibration"),
+and a shorter wait would cut into both. A longer one isn't needed, because cal_time keeps 2 us
+at the longest search.
+
+``make rtl`` then ``signoff sim signoff/medlar.toml startup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, with the RTL of commit d65a407 (unchanged up to commit
+2cdb14c), the input stage, the shaper and the decoupling block extracted and the other blocks
+as schematics. The last row is from the CI run of commit a377d84, with the old rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - cal_us (max 10)
+     - 6.7046
+     - 6.7077
+     - 6.7063
+     - 6.7859
+     - 6.7859
+   * - code, trip
+     - 29, 38
+     - 29, 38
+     - 28, 37
+     - 29, 38
+     - 28, 37
+   * - spare_codes (min 4)
+     - 25
+     - 25
+     - 26
+     - 25
+     - 26
+   * - cal_us before
+     - 7.905
+     - 7.908
+     - 7.906
+     - 7.986
+     - 7.986
+
+Trips 38 and 37 both read three bits as hits, so every corner's search took 68 edges instead of
+80. The codes are those of the power-up in the modes bench's results above. The run took 172 s
+of wall time and 281 s of CPU (user and sys) with two workers.
+
+Power-down pulses of any width
+------------------------------
+
+- Seen in the fourth review: the analog switches act on pd at once, while the logic saw pd only
+  through its two-flop synchroniser, and cal_done = done && !pd returned as soon as pd fell. A
+  pd pulse narrower than a clock period, or a capture that resolved low, left cal_done high and
+  hit enabled through the 2.4 to 2.9 us analog restart.
+- Fix (commit d65a407): a capture flop, pd_caught, ahead of the synchroniser. pd sets it
+  asynchronously, and it holds until the synchroniser has seen it. cal_done is gated by pd,
+  pd_caught and pd_sync, so it falls with pd and stays low until the state machine sleeps,
+  after which done itself is low until the end of the wake.
+
+The synchroniser's first flop samples pd or a held capture, and pd_caught is cleared on the
+first edge that finds pd low and pd_sync high. The state machine still reads pd_sync alone, so
+every state register sees one resolved value. pd_caught goes only into the first synchroniser
+flop and the output gate. It can go metastable only when its set is released near an edge with
+pd_sync already high (pd falling as its D input). By then pd_sync blanks cal_done, the logic
+is asleep or going to sleep, and pd_meta reads the flop a cycle later. When pd falls with
+pd_sync still low, D is already 1 and the release can't upset the flop.
+
+- A pulse that falls before pd_sync rises is held until it does. The logic sleeps on the third
+  edge after pd rises (the fourth if the first capture edge is metastable), starts the wake two
+  edges later and raises cal_done on the 35th edge after pd rose.
+- A longer pd behaves as before. The wake starts on the third edge after pd falls and cal_done
+  rises on the 33rd.
+- A second pulse that ends while pd_sync is high lies inside the sleep, and the wake starts after
+  it. One that lasts longer takes the logic back to SLEEP and through a new wake.
+- The synthesis front end takes one asynchronous control a flop (read_slang stops with "multiple
+  asynchronous loads unsupported" on a flop with both), so pd_caught has no reset and its set is
+  pd && rst_n. pd_armed, cleared by reset and set on the first edge, keeps a capture
+  left from before reset (or from power-up) out of the synchroniser. A pd pulse during reset, or
+  between the release and the first edge, is therefore not caught. It lies inside the 30-cycle
+  settle wait of the power-up search, which already has to cover a wake. pd still high at the
+  first edge is caught.
+
+In the routed flow (``bash flow/run`` on commit 2cdb14c, whose RTL and flow files are those of
+commit d65a407) pd_caught is a sky130_fd_sc_hd__dfstp_1 whose SET_B is a nand2 of pd and rst_n.
+The recovery check at SET_B falls under the 10 ns bound of the asynchronous inputs (6.908 ns of
+slack, from rst_n, in OpenROAD's report_checks on the final database with the slow library), so
+the constraints did not need to change. The slow library (ss, 100 C, 1.60 V) asks SET_B for a pulse of 0.34 ns with a sharp
+edge and 4.2 ns with a 2.5 ns edge, and SET_B sees 0.11 ns edges in the routed design. We give
+10 ns as the minimum pd pulse. The clock's rule is unchanged. clk may stop from 5 cycles after
+pd rises until pd falls and must run at every other time, so a pulse shorter than 5 cycles
+needs the clock throughout. With the clock stopped pd_caught holds its set, so a pd that falls
+and rises again before the clock returns should still end in one whole wake. We have this from
+the RTL only, since no bench case drops pd with the clock stopped.
+
+Dark pulses under both vote rules
+---------------------------------
+
+The logic bench's Monte Carlo now gives each run a slot of 100 cycles and draws the trips (seed
+11) and the pulse times (seed 23) from separate seeds. Another version of the logic then meets
+the same trips and the same pulses at the same times, so we ran the old power-up rule on the
+RTL of commit d21a371 with the bench of commit 2cdb14c in a scratch copy. Both were built as
+``tests/logic/run`` builds them and run as ``vvp -n medlar_cal_tb.vvp +monte_carlo_only`` with
+``+dark_gap_ns=1000``, ``250`` or ``100`` and the run counts as ``+recals`` and ``+resets``. The expected counts take a run as
+moved by the first bit whose clean answer is a miss and that reads hit. The bench computes them
+from the same trips with the vote windows of the note on recalibration votes (60 ns in the band
+and 50 ns under it, 5.82 % and 4.88 % a vote at 1e6/s, 21.3 % and 18.1 % at 4e6/s, 45.1 % and
+39.4 % at 1e7/s), for both rules. The first row is from ``bash tests/logic/run`` and the others
+from runs of the same commit with the Monte Carlo alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate, runs
+     - Search and rule
+     - Votes spoiled in the band
+     - Votes spoiled under it
+     - Runs on another code (expected)
+     - 1 to 3 codes low, 4 to 18 low
+   * - 1e6/s, 1000
+     - recalibration, three votes
+     - 103 of 1874 (5.50 %)
+     - 65 of 1265 (5.14 %)
+     - 0 (0.49)
+     - 0, 0
+   * - 1e6/s, 1000
+     - power-up, three votes
+     - 136 of 1907 (7.13 %)
+     - 61 of 1261 (4.84 %)
+     - 0 (0.49)
+     - 0, 0
+   * - 1e6/s, 10000
+     - recalibration, three votes
+     - 1059 of 18702 (5.66 %)
+     - 598 of 12717 (4.70 %)
+     - 1 (4.89)
+     - 0, 1
+   * - 1e6/s, 10000
+     - power-up, three votes
+     - 1082 of 18720 (5.78 %)
+     - 644 of 12768 (5.04 %)
+     - 5 (4.89)
+     - 5, 0
+   * - 1e6/s, 10000
+     - power-up, old rule
+     - 2438 of 43128 (5.65 %)
+     - 981 of 20282 (4.84 %)
+     - 853 (869.0)
+     - 330, 523
+   * - 4e6/s, 4000
+     - recalibration, three votes
+     - 1908 of 8864 (21.5 %)
+     - 1114 of 6032 (18.5 %)
+     - 90 (96.4)
+     - 66, 24
+   * - 4e6/s, 4000
+     - power-up, three votes
+     - 1799 of 8780 (20.5 %)
+     - 1076 of 5973 (18.0 %)
+     - 73 (96.4)
+     - 54, 19
+   * - 4e6/s, 4000
+     - power-up, old rule
+     - 3093 of 14930 (20.7 %)
+     - 2527 of 14059 (18.0 %)
+     - 1471 (1533.8)
+     - 662, 809
+   * - 1e7/s, 1000
+     - recalibration, three votes
+     - 1255 of 2772 (45.3 %)
+     - 891 of 2328 (38.3 %)
+     - 206 (216.4)
+     - 130, 76
+   * - 1e7/s, 1000
+     - power-up, three votes
+     - 1314 of 2852 (46.1 %)
+     - 886 of 2324 (38.1 %)
+     - 216 (216.4)
+     - 153, 63
+   * - 1e7/s, 1000
+     - power-up, old rule
+     - 1130 of 2528 (44.7 %)
+     - 2291 of 5741 (39.9 %)
+     - 750 (775.9)
+     - 257, 493
+
+- At the sensor's 1e6/s the three-vote rule moves about one search in 2000 (4.89 expected in
+  10000, 1 and 5 seen), against one in 12 for the old power-up rule (853 of 10000, 8.5 %). The
+  old rule's wrong codes are mostly 4 to 18 codes low, because a single vote decides a coarse
+  bit. With three votes most of them are 1 to 3 codes low.
+- The 7.13 % in the band of the first power-up row is a spread of the draw. The same trips and
+  pulses read 5.78 % over 10000 runs.
+- No vote further down than one photoelectron was spoiled in any run.
+- On the old RTL the bench also reports 26 failures in each Monte Carlo and every run as longer
+  than planned. They come from the plans of the three-vote rule, against which the bench checks
+  the calibration before the runs and times each run, and they don't enter the counts above.
+- CPU time (user and sys, one run at a time on each of two cores): 62.3 s for the 1e6/s runs of
+  10000, 29.9 s at 4e6/s and 7.7 s at 1e7/s on the new RTL, 27.5 s, 14.1 s and 4.3 s on the old
+  one (100 recalibrations each beside the power-up searches).
+
+Checks of the three-vote search and the pd capture
+--------------------------------------------------
+
+- ``bash tests/logic/run`` on commit 2cdb14c: 515 cases, 0 failures, 0 unknown outputs, 9.5 s
+  of CPU. Power-up searches take 56 to 80 edges (60 to 76 with cal_fault low) and
+  recalibrations 29 to 53.
+- New cases. A reset of the calibrated logic among dark pulses, with a 50 ns pulse centred on
+  the first sampling edge of every bit, at trips 20, 33, 40, 47 and 58. Each pulse that lifts a
+  miss to the trip costs its bit one vote (2, 2, 2, 5 and 3 votes), and every search ends on its
+  clean code (cal_done 76, 76, 76, 70 and 70 edges after the release, 72, 72, 72, 60 and 64
+  without pulses). A 20 ns pd pulse between two edges, one across an edge, one during a
+  recalibration, and two 20 ns pulses 1 to 6 edges apart. Each must reach SLEEP and raise
+  cal_done only a whole wake after pd last fell, and the mode reference checks cal_done at every
+  edge and every change of pd. cal_done came back 3.14 to 3.44 us after pd last fell, on the
+  kept code, and 7.94 us after it in the recalibration case, on the planned code.
+- Cases changed with the rule. One wrong vote in each of bits 2 to 0 is now read by the
+  three-vote rule (a false hit costs a vote, a false miss decides the bit). The request 50
+  cycles into a recalibration at trip 20 moved to 38 cycles, because that recalibration now
+  ends after 45 edges.
+- Each failure now names its case, and ``+all_failures`` prints every failure and every failed
+  case.
+- The same bench against the RTL of commit d21a371 in a scratch copy (``vvp -n ...
+  +all_failures``, 10.8 s of CPU): 510 of 515 cases fail, with 21010 failures. Most come from
+  the search plans, which now follow the three-vote timing. The new cases fail for their own
+  reasons. Reset among dark pulses ends on codes 22, 22, 22 and 38 instead of 24, 31, 38 and 49
+  at trips 33, 40, 47 and 58, where a pulse on a single vote decides bit 5 or bit 4. At trip 20
+  only the timing fails, because bit 5 is a clean hit there and the later pulses sit on the
+  three-vote rule's sampling edges, not on the old rule's. Every 20 ns pd case reports that the
+  logic never slept, and cal_done came back 40 ns (between two edges, and the pairs of pulses)
+  or 90 ns (across an edge) after pd fell.
+- Planted faults, each applied with ``patch -p1`` to a clean copy of commit 2cdb14c and run with
+  ``bash tests/logic/run``:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Patch
+       - Applies
+       - Failures
+       - Cases failed
+     * - ``tests/faults/unclamped_code.patch``
+       - with an offset of 80 lines
+       - 2369
+       - 38 of 515
+     * - ``tests/faults/vote_on_any_hit.patch`` (regenerated for the overlapped votes in commit c92383a)
+       - as it is
+       - 14673
+       - 510 of 515
+     * - ``tests/faults/pd_capture_without_set.patch`` (new)
+       - as it is
+       - 356
+       - 8 of 515
+
+  The new fault takes the asynchronous set off pd_caught, so a pulse between two edges never
+  reaches the state machine and cal_done returns as pd falls. The 20 ns pulse across an edge is
+  sampled by that edge and passes, as it should.
+- ``make -C rtl lint`` (Verilator -Wall) is clean on commit 2cdb14c.
+- ``bash flow/run`` on commit 2cdb14c: setup slack 3.778 ns, hold slack 0.159 ns, 0 route
+  violations, 130 s of wall time and 173 s of CPU. The worst setup path is still pd to
+  cal_done (4.302 ns of slack on commit e7c343b), now through a nor4b gate, with 4.22 ns of
+  arrival against 8.00 ns required at the slow corner. The worst hold path is hit_meta to
+  hit_sync, and the register paths keep 92.6 ns of slack.
+- The Makefile's RECAL_US is 5.4 (commit 383a1f3). The longest recalibration is 53 edges from
+  the request edge, and cal_req rises up to one cycle before that edge, which the earlier 7.8
+  for 77 edges also counted. WAKE_US stays 3.3, because a pd high across two edges still gives
+  cal_done 33 edges after it falls.
+- Not run for this change: the modes bench (recalibration among dark pulses on transistors,
+  recal_time and recal_residual), the slowramp bench and the model records.
 
 Modes bench
 -----------
