@@ -52,15 +52,23 @@ logic: rtl
 	grep -qx 'unknown_outputs = 0' build/logic.txt
 
 # The other configurations, one for each drawn block, run on one core each beside the channel's.
+# They start when the channel's run reaches its planted faults, whose folder signoff makes then:
+# the faults leave most cores idle, while the spec check keeps all eight busy. Where that folder
+# never appears, they start when the channel's run ends.
+CHANNEL_FAULTS = build/signoff/$(basename $(notdir $(CONFIG)))/faults
+
 signoff: rtl layout merged
-	@mkdir -p build/logs; status=0; jobs=""; \
+	@mkdir -p build/logs; rm -rf $(CHANNEL_FAULTS); status=0; jobs=""; \
+	signoff run $(CONFIG) > build/logs/channel.log 2>&1 & channel=$$!; \
+	while kill -0 $$channel 2>/dev/null && [ ! -d $(CHANNEL_FAULTS) ]; do sleep 5; done; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
 	  name=$$(basename $$config .toml); \
 	  signoff run -j 1 $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$config"; \
 	done; \
+	wait $$channel || status=1; \
 	echo "== signoff run $(CONFIG)"; \
-	signoff run $(CONFIG) || status=1; \
+	cat build/logs/channel.log; \
 	for job in $$jobs; do \
 	  config=$${job#*:}; \
 	  wait $${job%%:*} || status=1; \

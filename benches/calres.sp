@@ -8,6 +8,8 @@ medlar-pulse calres bench: threshold error after power-up calibration, one misma
 .param vdd=1.8 vdd_start=0 trel={min(1.62,vdd)/vdd*1u} ramp_from=0 tramp=9.5u cpad=3p cells_idle=255
 * inoise gives 0.51 mV rms at shaped, the pulse bench's .noise estimate at tt, with the points
 * of benches/noise.py (1.05 mV for 1 uA, in 250 ns spans of a run without the logic).
+* The noise run reads 0.46 mV at tt (noise_mv) since the source became a B source, which the
+* simulator samples at 2 ns or less rather than at each 4 ns point.
 .param inoise=0.48u
 * idc_start brings shaped about 0.3 A1 below its baseline through the DC transimpedance of about
 * 0.93 kOhm, slowly, because the pole-zero network passes a fast step at four times that gain.
