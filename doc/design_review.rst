@@ -510,3 +510,84 @@ Two cases of the earlier review that stood open are closed by the same changes: 
 tap tree at the slow, low-resistor crossing, now with low-Vt switches (dac_settle 29.3 ns at
 ss_lowrc_cold against 397 ns with the old tree, crossings run in ``doc/crossings.rst``), and C3,
 the drift with temperature, by D1's fix and row.
+
+Review of the modes and the threshold hold
+------------------------------------------
+
+The fourth review read the changes for the modes and the threshold hold and ran CI on a clean
+clone of d21a371 (green in 1769 s on its machine, 12,175 CPU-s). Its cases E1 to E5 are serious
+and E6 is the CI budget. The figures "without the fix" come from the same test or bench run on
+the files of commit d21a371 unless a commit is named, the figures with it from the CI run of
+830473c, and the design notes hold the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The DAC's tap tree had 126 pfet_01v8_lvt, a device outside the specification's set, and
+       nothing checked the devices of the cells.
+     - serious
+     - Each switch is an nfet_01v8_lvt beside a pfet_01v8, with every body on the string's
+       centre (one p-well in a deep n-well on vdd, one n-well), and an estimated load for each
+       well (design notes, DAC tap tree on the specified devices).
+     - ``tests/test_devices.py`` with its planted cell; it rejects the 126 pfets of d21a371's DAC.
+       dac_settle at every corner (2.6 to 8.5 ns) and at the four crossings (5.5 to 11.6 ns,
+       ``doc/crossings.rst``, commit caeaaaf), against 27.3 ns at the worst crossing before.
+   * - E2
+     - The calres deck forked a detached ngspice run that wrote a code into a locked file in the
+       run root, which every sample of the corner read: a shared result and a ninth worker that
+       signoff did not count.
+     - serious
+     - The fork, the lock, the file and the post script are gone. Each run takes the
+       uncalibrated error at one constant code (code_typical, the calibrated code at tt with no
+       mismatch) with its own DAC step.
+     - ``tests/test_benches.py``, which fails on d21a371's calres deck at its line 47; the row
+       calres_typical_code at tt (0), which holds the constant to the run.
+   * - E3
+     - In power-down the host's 20 uA kept flowing through XRhold to hold the anode, and
+       pd_current counted vdd alone, so the channel took about 20 uA against 2 uA, and a host
+       that sleeps its reference was never run.
+     - serious
+     - The anode is held by a diode-connected nfet_01v8_lvt that carries only the sensor's own
+       current. The pdown and modes benches stop the reference 1 us after pd rises and restart
+       it as pd falls. pd_current, duty_power and the power row count the ibias pin.
+     - pd_current (vdd and ibias, 0.21 to 0.49 uA), pd_anode, wake_time (from the restart),
+       wake_count and duty_power at every corner. With the reference left on, as d21a371's hold
+       needed, pd_current reads 20.16 uA at tt and 20.43 uA at ff_hot (pdown bench with
+       ``--at ref_stop=1``, commit 5fb8119).
+   * - E4
+     - A search after a reset, or after a wake with nothing calibrated, took single votes on
+       bits 5 to 3 with the sensor possibly biased, so one dark pulse could set the code 4 to 18
+       codes low.
+     - serious
+     - Every search reads a bit as a hit only after three overlapped votes have hit, and its
+       first miss decides it (4, 6 or 8 cycles a bit); the settle wait is unchanged.
+     - Logic-bench case of a reset among dark pulses at the sampling edges: d21a371's logic ends
+       on codes 22, 22, 22 and 38 instead of 24, 31, 38 and 49. Monte Carlo at 1e6/s: 5 of
+       10,000 power-up searches on another code, against 853 under the old rule. cal_time
+       (6.70 to 6.79 us), recal_residual at every corner.
+   * - E5
+     - A pd pulse narrower than a clock period switched the analog path off while the logic
+       never saw it, so cal_done and hit stayed enabled through a 2.4 to 2.9 us restart.
+     - serious
+     - pd sets a capture flop asynchronously, which is cleared only after the synchroniser has
+       seen it, and cal_done is gated by it; the state machine still reads only the
+       synchronised pd. Minimum pd width 10 ns.
+     - Logic-bench cases of a 20 ns pulse between two edges and across an edge (d21a371's logic
+       never slept and raised cal_done 40 and 90 ns after pd fell); planted fault
+       ``pd_capture_without_set`` (356 failures).
+   * - E6
+     - CI sat at its 30-minute aim, and its wall time alone did not show where it stood, since
+       the machines differ by about 1.35 times.
+     - major
+     - The CI log prints its CPU seconds beside the wall time. The calres fork is gone, the
+       anode noise of calres and supply is a B source without breakpoints, and the count bench
+       takes 10 ns steps (commits 9febd20, bfb5460, 475dbd2 and 0a72d16).
+     - The CI log's last line. The CI run of 830473c took 2089 s and 14,739 CPU-s, still over 30
+       minutes on its machine, so the CI time stays in ``signoff/pending``.
