@@ -569,9 +569,9 @@ the files of commit d21a371 unless a commit is named, the figures with it from t
      - Every search reads a bit as a hit only after three overlapped votes have hit, and its
        first miss decides it (4, 6 or 8 cycles a bit); the settle wait is unchanged.
      - Logic-bench case of a reset among dark pulses at the sampling edges: d21a371's logic ends
-       on codes 22, 22, 22 and 38 instead of 24, 31, 38 and 49. Monte Carlo at 1e6/s: 5 of
-       10,000 power-up searches on another code, against 853 under the old rule. cal_time
-       (6.70 to 6.79 us), recal_residual at every corner.
+       on codes 22, 22, 22 and 38 instead of 24, 31, 38 and 49. Monte Carlo at 1e6/s (design
+       notes, commit 2cdb14c): 5 of 10,000 power-up searches on another code, against 853 under
+       the old rule. cal_time (6.70 to 6.79 us), recal_residual at every corner.
    * - E5
      - A pd pulse narrower than a clock period switched the analog path off while the logic
        never saw it, so cal_done and hit stayed enabled through a 2.4 to 2.9 us restart.

@@ -50,7 +50,7 @@ it.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for analog and logic |
 | anode | in | about 0.3 V | SiPM anode pad; the sensor cathode is biased off chip |
-| ibias | in | 20 uA into the pin | reference current, sunk by a diode-connected nfet (XMref) to vss. The host may stop it from pd rising and restart it as pd falls. Left on in power-down, its 20 uA still flows through XMref to vss with the pin at 0.70 to 0.76 V, so the channel takes about 20 uA (36 uW at 1.8 V) beyond pd_current and duty_power, which are measured with the reference stopped |
+| ibias | in | 20 uA into the pin | reference current, sunk by a diode-connected nfet (XMref) to vss. The host may stop it from pd rising and restart it as pd falls. Left on in power-down, its 20 uA still flows through XMref to vss with the pin at 0.70 to 0.76 V, so the channel takes about 20 uA (36 uW at 1.8 V) beyond pd_current and duty_power, which are measured with the reference stopped (pdown bench with the reference left on, commit 5fb8119, whose bias tree is the shipped one) |
 | clk | in | CMOS, 10 MHz | calibration clock |
 | rst_n | in | CMOS | low holds the logic in reset and wins over pd and cal_req. Released as vdd reaches 1.62 V, with clk running and the ibias reference flowing. A later release delays cal_done by the same time, and the 10 us calibration time holds only for a release within 1.9 us of 1.62 V (80 cycles and one clock edge at 10 MHz) |
 | pd | in | CMOS, asynchronous, 10 ns or wider | high powers the analog path down, with the anode held and the code kept. Every pulse of 10 ns or more is taken: cal_done falls at once and returns on the 33rd clock edge after pd falls, and not before the 35th after pd rises. clk may stop from 5 cycles after pd rises until pd falls, and must run from one cycle before pd falls |
@@ -132,10 +132,11 @@ The project's own rows, from the same run:
 The model rows are computed by the model from block runs on the same netlists (drawn blocks
 extracted, the others as schematics). Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints. The long records on the model (`make records`, outside CI)
-are in `doc/model_records.rst`, from runs on commit f217540, with the counts lost to a wake and a
-recalibration against the rate of light (a recalibration of 7.8 us there, under the earlier
-logic, against 5.4 us at most now). The crossings run (`make crossings`, outside CI) is in `doc/crossings.rst`, from commit caeaaaf,
-whose circuits and logic are those of the run above, every row met.
+are in `doc/model_records.rst`, from runs on commit f217540, with the counts lost to a wake and
+a recalibration against the rate of light (a recalibration of 7.8 us there, under the earlier
+logic, against 5.4 us at most now). The crossings run (`make crossings`, outside CI) is in
+`doc/crossings.rst`, from commit caeaaaf, whose circuits and logic are those of the run above,
+every row met.
 
 ## Use
 
